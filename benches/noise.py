@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""ARONA noise figure bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from arona import bench, measure, spice  # noqa: E402
+
+T0_CELSIUS = measure.T0 - 273.15
+
+
+def deck(corner, code):
+    # The source resistor sits at 290 K whatever the corner, and the load is noiseless, as a
+    # calibrated noise-figure meter would see it. The resistor's own temp= is misread by ngspice 45,
+    # so dtemp offsets it from the corner. The default solver is kept, since KLU breaks .noise.
+    return f"""ARONA noise figure
+{corner.includes()}
+VDD vdd 0 {corner.vdd}
+{bench.rf_path(corner, code)}
+* ports: source at 290 K, noiseless load
+RS1 src1 p1 50 dtemp={T0_CELSIUS - corner.temp:.4g}
+CB1 p1 pad 1u
+CPAD pad 0 150f
+CB2 rfout p2 1u
+RS2 p2 0 50 noisy=0
+VS1 src1 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(p2) VS1 dec 40 200meg 1.6g
+setplot noise1
+write noise.raw inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def run(corner):
+    code, _ = bench.calibrate(corner)
+    folder = corner.folder / "noise"
+    print(f".noise at {corner.name}, code {code}", flush=True)
+    spice.run(deck(corner, code), folder, "noise")
+    plot = spice.read_raw(folder / "noise.raw")[0]
+    frequency = spice.vector(plot, "frequency").real
+    figure = measure.noise_figure(spice.vector(plot, "inoise_spectrum").real)
+    band_frequency, band_figure = measure.band(frequency, figure, 0.2e9, 1.6e9)
+    where, worst = measure.worst(list(band_frequency), band_figure, "max")
+    print(f"worst NF {worst:.2f} dB at {where / 1e9:.3f} GHz", flush=True)
+    return {"nf_max_db": worst, "code": code}
+
+
+if __name__ == "__main__":
+    bench.main(run)

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""ARONA S-parameter bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from arona import bench, measure, spice  # noqa: E402
+
+
+def deck(corner, code):
+    return f"""ARONA two-port S-parameters
+{corner.includes()}
+VDD vdd 0 {corner.vdd}
+{bench.rf_path(corner, code)}
+{bench.PORTS}VS1 src1 0 dc 0 ac 1
+VS2 src2 0 dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=ascii
+ac dec 40 10meg 10g
+write drive1.raw v(p1) v(p2)
+alter VS1 ac = 0
+alter VS2 ac = 1
+ac dec 40 10meg 10g
+write drive2.raw v(p1) v(p2)
+.endc
+.end
+"""
+
+
+def run(corner):
+    code, _ = bench.calibrate(corner)
+    folder = corner.folder / "sparams"
+    print(f"two-port .ac at {corner.name}, code {code}", flush=True)
+    spice.run(deck(corner, code), folder, "sparams")
+    first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
+    frequency = spice.vector(first, "frequency").real
+    network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
+                               spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
+    k, delta = measure.rollett(network)
+    _, s21 = measure.band(frequency, measure.db20(network.s[:, 1, 0]), 0.1e9, 1.6e9)
+    _, s11 = measure.band(frequency, measure.db20(network.s[:, 0, 0]), 0.1e9, 1.6e9)
+    _, k_band = measure.band(frequency, k, 10e6, 10e9)
+    _, delta_band = measure.band(frequency, delta, 10e6, 10e9)
+    return {"s21_min_db": float(s21.min()), "s11_max_db": float(s11.max()), "k_min": float(k_band.min()),
+            "delta_max": float(delta_band.max()), "code": code}
+
+
+if __name__ == "__main__":
+    bench.main(run)

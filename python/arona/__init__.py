@@ -1,0 +1,1 @@
+"""ARONA measurement and bench support."""

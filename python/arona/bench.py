@@ -1,0 +1,142 @@
+"""Shared parts of the command benches: corner, calibration and the RF path"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+VVP = ROOT / "build" / "arona_sar_cosim.vvp"
+CODE_BITS = 5
+
+
+class Corner:
+    """What sign-off passes to a command bench, read from its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise spice.SimulationError(f"run this bench through signoff: {', '.join(missing)} not set")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise spice.SimulationError(f"{path}: missing")
+
+    def includes(self):
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+
+def top_level(folder):
+    """The top netlist, with the search's compiled model linked into the run folder.
+
+    ngspice lowers the case of a sim_args path, so the model is reached by a short link.
+    """
+    if not VVP.is_file():
+        raise spice.SimulationError(f"{VVP} is missing: run make first")
+    link = Path(folder) / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    text = (ROOT / "spice" / "arona_top.spice").read_text()
+    text, count = re.subn(r'sim_args=\["\$ROOT/build/arona_sar_cosim\.vvp"\]', 'sim_args=["./cosim.vvp"]', text)
+    if count != 1:
+        raise spice.SimulationError("spice/arona_top.spice: no d_cosim model with the compiled search")
+    path = Path(folder) / "arona_top.spice"
+    path.write_text(text)
+    return path
+
+
+PORTS = """* ports: 50 ohm, DC block, pad
+RS1 src1 p1 50
+CB1 p1 pad 1u
+CPAD pad 0 150f
+CB2 rfout p2 1u
+RS2 p2 src2 50
+"""
+
+BENCH_PINS = """* reference current and resistor
+IIREF vdd iref 10u
+RREXT rext 0 2k
+"""
+
+
+def calibration_deck(corner, top):
+    """Whole circuit from a VDD ramp with EN low, through the search to CAL_DONE."""
+    return f"""ARONA calibration
+{corner.includes()}.include "{top}"
+
+* supply ramp with EN low
+VDD vdd 0 pwl(0 0 200n {corner.vdd})
+VEN en_src 0 pwl(0 0 400n 0 401n {corner.vdd})
+REN en_src en 50
+VCLK clk_src 0 pulse(0 {corner.vdd} 50n 200p 200p 49.8n 100n)
+RCLK clk_src clk 50
+
+{PORTS}VS1 src1 0 0
+VS2 src2 0 0
+{BENCH_PINS}
+* device under test
+XTOP vdd 0 pad rfout iref rext clk en cal_done arona_top
+CDONE cal_done 0 10f
+
+.tran 0.2n 4.6u 0 1n
+.meas tran cal_done_s when v(cal_done)={corner.vdd / 2} rise=1
+{"".join(f".meas tran code{bit}_v find v(xtop.code{bit}) at=4.55u{chr(10)}" for bit in range(CODE_BITS))}.meas tran vrep_v find v(xtop.vrep) at=4.55u
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def calibrate(corner):
+    """Run the search on transistors at this corner and return its code and CAL_DONE time."""
+    folder = corner.folder / "calibration"
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"calibration at {corner.name}: VDD ramp, EN, search through d_cosim", flush=True)
+    log = spice.run(calibration_deck(corner, top_level(folder)), folder, "calibration")
+    done = spice.printed(log, "cal_done_s")
+    code = 0
+    for bit in range(CODE_BITS):
+        level = spice.printed(log, f"code{bit}_v")
+        if abs(level - corner.vdd / 2) < 0.3 * corner.vdd:
+            raise spice.SimulationError(f"code bit {bit} sits at {level:.3f} V, neither low nor high")
+        code |= (level > corner.vdd / 2) << bit
+    print(f"calibration at {corner.name}: code {code}, CAL_DONE at {done * 1e6:.3f} us", flush=True)
+    return code, done
+
+
+def rf_path(corner, code, supply="vdd"):
+    """Bias, DAC, core and buffer, with the calibrated code as five DC levels."""
+    levels = "".join(f"VCODE{bit} code{bit} {supply if code >> bit & 1 else 0} 0\n" for bit in range(CODE_BITS))
+    return f"""* calibrated code as DC levels, a high bit on the supply as a logic driver would hold it
+{levels}VEN en {supply} 0
+{BENCH_PINS}
+* RF path on transistors
+XBIAS {supply} 0 iref en ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest arona_bias
+XDAC {supply} 0 ib_dac code0 code1 code2 code3 code4 idac_core idac_rep arona_dac
+XCORE {supply} 0 pad out idac_core ib_inv ib_m3 ib_cas arona_core
+XBUF {supply} 0 out rfout ib_buf arona_buffer
+* bias loads that the RF path leaves open
+XLREP {supply} 0 idac_rep ib_rep itest 0 rext vrep vext arona_replica
+XLCMP {supply} 0 vrep vext 0 0 ib_cmp cmp arona_comparator
+"""
+
+
+def main(measure):
+    """Run a bench's measure(corner), print its figures, and exit non-zero with one line on failure."""
+    try:
+        figures = measure(Corner())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,0 +1,42 @@
+* ARONA top level
+.subckt arona_top VDD VSS RFIN RFOUT IREF REXT CLK EN CAL_DONE
+
+* analog blocks
+XBIAS VDD VSS IREF EN_A IB_INV IB_M3 IB_CAS IB_BUF IB_DAC IB_REP IB_CMP ITEST arona_bias
+XDAC VDD VSS IB_DAC CODE0 CODE1 CODE2 CODE3 CODE4 IDAC_CORE IDAC_REP arona_dac
+XCORE VDD VSS RFIN OUT IDAC_CORE IB_INV IB_M3 IB_CAS arona_core
+XBUF VDD VSS OUT RFOUT IB_BUF arona_buffer
+XREP VDD VSS IDAC_REP IB_REP ITEST TEST REXT VREP VEXT arona_replica
+XCMP VDD VSS VREP VEXT AZ LATCH IB_CMP CMP arona_comparator
+
+* pin receivers
+XBCLK CLK VSS VSS VDD VDD CLK_D sky130_fd_sc_hd__buf_2
+XBEN EN VSS VSS VDD VDD EN_A sky130_fd_sc_hd__buf_2
+XBCMP CMP VSS VSS VDD VDD CMP_D sky130_fd_sc_hd__buf_2
+
+* drivers from the search to the analog blocks
+XBC0 CODE0_L VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
+XBC1 CODE1_L VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
+XBC2 CODE2_L VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
+XBC3 CODE3_L VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
+XBC4 CODE4_L VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_2
+XBAZ AZ_L VSS VSS VDD VDD AZ sky130_fd_sc_hd__buf_2
+XBTEST TEST_L VSS VSS VDD VDD TEST sky130_fd_sc_hd__buf_2
+XBLATCH LATCH_L VSS VSS VDD VDD LATCH sky130_fd_sc_hd__buf_2
+XBDONE DONE_L VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
+
+* search logic, Icarus through d_cosim
+* The shim maps nodes by declaration order, MSB first: in = {clk, en, cmp}, out = {code[4:0], cal_done, az, test, latch}.
+AIN [CLK_D EN_A CMP_D] [DCLK DEN DCMP] arona_adc
+ASAR [DCLK DEN DCMP] [DC4 DC3 DC2 DC1 DC0 DDONE DAZ DTEST DLATCH] arona_sar
+AOUT [DC4 DC3 DC2 DC1 DC0 DDONE DAZ DTEST DLATCH] [CODE4_L CODE3_L CODE2_L CODE1_L CODE0_L DONE_L AZ_L TEST_L LATCH_L] arona_dac_bridge
+* One threshold: a band between in_low and in_high reads as unknown, and Icarus counts 0 to x to 1 as two edges.
+.model arona_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
+.model arona_dac_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
+.model arona_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/arona_sar_cosim.vvp"] delay=100p
+
+* estimated wire loads
+Cw_vrep VREP VSS 20f    $ estimated wire load
+Cw_vext VEXT VSS 20f    $ estimated wire load
+Cw_out OUT VSS 30f    $ estimated wire load, core to buffer
+.ends
