@@ -11,7 +11,7 @@ XMk RFOUT GK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.3 nf=56 ad=40.6 as=42
 * sink bias from IB_BUF
 XMkd IB_BUF IB_BUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ sink/140 at 50 uA
 XRgk IB_BUF GK VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm, with CGK filters diode noise
-XCGK GK VSS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5    $ 3.4 pF, filter corner near 2 MHz
+XCGK VSS GK VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5    $ 3.4 pF, filter corner near 2 MHz
 
 * follower gate bias, RFOUT held near 0.3 V
 XMkc PD GK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ copy of the 50 uA

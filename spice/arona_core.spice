@@ -28,23 +28,23 @@ XCGS VSS GS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=1
 XCcn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF, about 10 x M2n input with Miller; bottom plate on G2N
 XCcp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF, about 10 x M2p input with Miller
 XRF OUT G2N VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm self bias, noise shunted by Ccn
-XRFp G2P VSS VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm holds M2p gate at VSS, so TOP sits one VSG up
+XRFp G2P SDD VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm to the quiet 0.2 V of the sink diode, so M2p keeps out of triode
 
 * current-reuse inverter
 XM2n OUT G2N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.3    $ about 45 mS at 5 mA
 XM2p OUT G2P TOP TOP sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.3    $ about 15 mS at 3.7 mA, own n-well on TOP
 
 * inverter supply
-XM2s TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=195 l=0.15 nf=39 ad=29 as=29 pd=211.6 ps=211.6    $ 75 x the diode, 3.7 mA
-XM2sd IB_INV IB_INV VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78    $ M2s/75 for 50 uA
+XM2s TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7    $ 75 x the diode, 3.7 mA, long L for supply rejection
+XM2sd IB_INV IB_INV VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ M2s/75 for 50 uA
 XRg2s IB_INV G2S VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm into the gate bypass
-XCG2S G2S VDD VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5    $ 3.4 pF, gate bypassed to VDD so M2s rejects ripple
-XCP1 TOP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CP, 17 pF each
-XCP2 TOP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCP3 TOP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCP4 TOP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCP5 TOP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCP6 TOP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCG2S VDD G2S VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=4 nf=60 ad=87 as=88.45 pd=625.8 ps=636.4    $ 20 pF, 5 x M2s gate, so the gate follows VDD
+XCP1 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CP, 17 pF each
+XCP2 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCP3 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCP4 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCP5 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCP6 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
 XCPm TOP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100    $ 20 pF MIM above the MOS part
 
 * M3 transconductor from Y
@@ -55,12 +55,12 @@ XR3b IB_M3 G3 VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm, VDD-refere
 
 * output load, no DC
 XRL OUT LN VSS sky130_fd_pr__res_high_po w=5.73 l=2.25    $ 200 ohm, about 90 ohm with the drains' ro
-XCL1 LN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CL, lvt so the 0.7 V gate is inverted
-XCL2 LN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCL3 LN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCL4 LN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCL5 LN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
-XCL6 LN VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCL1 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CL, lvt so the 0.7 V gate is inverted
+XCL2 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCL3 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCL4 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCL5 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
+XCL6 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
 XCLm LN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100    $ 20 pF MIM above the MOS part
 
 * estimated wire loads

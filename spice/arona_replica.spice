@@ -12,8 +12,8 @@ XMb1 G1BR G1BR XBR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XRb XBR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=200    $ 46 kohm, source near 0.46 V as in the core
 XRg1 G1BR G1R VSS sky130_fd_pr__res_high_po w=1.41 l=43    $ 10 kohm gate filter
 XRgc IB_REP GCR VSS sky130_fd_pr__res_high_po w=1.41 l=43    $ 10 kohm gate filter
-XCG1 G1R VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32    $ 0.7 pF, 20 ns filter
-XCGC GCR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32    $ 0.7 pF
+XCG1 VSS G1R VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32    $ 0.7 pF, 20 ns filter
+XCGC VSS GCR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32    $ 0.7 pF
 
 * sink of IDAC_REP + ITEST/2
 XMs XR GSR SDR VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ core sink/40
@@ -21,7 +21,7 @@ XRs SDR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.8    $ 6 kohm, core degene
 XMsd IDAC_REP IDAC_REP SDDR VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 1:1 diode, as the core's
 XRsd SDDR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.8    $ 6 kohm
 XRgs IDAC_REP GSR VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm gate filter
-XCGS GSR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32    $ 0.7 pF, settles in a clock cycle
+XCGS VSS GSR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32    $ 0.7 pF, settles in a clock cycle
 
 * test current mirror from ITEST
 XMtd ITEST ITEST VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74    $ 10 uA diode, large area for matching

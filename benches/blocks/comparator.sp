@@ -88,7 +88,7 @@ let samples[4] = hold0
 let samples[5] = hold1
 let samples[6] = hold2
 let samples[7] = hold3
-if vecmin(samples) lt 0
+if vecmin(samples) lt -0.5
   echo "error: OUT not sampled"
   let failed = 1
 end

@@ -23,7 +23,10 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: no raw file")
-    lines = path.read_text(errors="replace").splitlines()
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise SimulationError(f"{path}: truncated inside its last line")
+    lines = text.splitlines()
     plots, index = [], 0
     while index < len(lines):
         if not lines[index].strip():
@@ -41,6 +44,8 @@ def _read_plot(path, lines, index):
     while index < len(lines) and not lines[index].startswith("Variables:"):
         key, _, value = lines[index].partition(":")
         if not _:
+            if re.match(r"\s*\d+\s+\S+$", lines[index]):
+                raise SimulationError(f"{path}:{index + 1}: more value rows than the header's point count")
             raise SimulationError(f"{path}:{index + 1}: garbled header line '{lines[index][:60]}'")
         header[key.strip()] = value.strip()
         index += 1
@@ -62,12 +67,16 @@ def _read_plot(path, lines, index):
             raise SimulationError(f"{path}:{index + 1}: garbled variable line")
         names.append(words[1])
         index += 1
+    if index < len(lines) and re.match(r"\s+\d+\s+\S+\s+\S+", lines[index]):
+        raise SimulationError(f"{path}:{index + 1}: more variables listed than the header's variable count {count}")
     if index >= len(lines) or not lines[index].startswith("Values:"):
         raise SimulationError(f"{path}: no 'Values:' section")
     index += 1
     data = np.zeros((points, count), dtype=complex if complex_data else float)
     for point in range(points):
         for variable in range(count):
+            while index < len(lines) and not lines[index].strip():
+                index += 1
             if index >= len(lines):
                 raise SimulationError(f"{path}: truncated at point {point} of {points}")
             words = lines[index].split()
@@ -91,10 +100,14 @@ def _number(path, index, text, complex_data):
     try:
         if complex_data:
             real, imaginary = text.split(",")
-            return complex(float(real), float(imaginary))
-        return float(text)
+            value = complex(float(real), float(imaginary))
+        else:
+            value = float(text)
     except ValueError:
         raise SimulationError(f"{path}:{index + 1}: not a number: '{text[:40]}'") from None
+    if not np.isfinite(value):
+        raise SimulationError(f"{path}:{index + 1}: not a finite number: '{text[:40]}'")
+    return value
 
 
 def vector(plot, name):
@@ -132,7 +145,10 @@ def run(deck, folder, name, minutes=30):
 
 def printed(log, name):
     """The value of a 'name = number' line that ngspice printed."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
     if not found:
         raise SimulationError(f"ngspice printed no value for {name}")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"ngspice printed {name} = {found[-1]}, which is not a number") from None
