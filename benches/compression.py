@@ -30,6 +30,7 @@ VS2 src2 0 0
 set num_threads=1
 set filetype=ascii
 {runs}
+quit
 .endc
 .end
 """

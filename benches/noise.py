@@ -20,9 +20,9 @@ VDD vdd 0 {corner.vdd}
 {bench.rf_path(corner, code)}
 * ports: source at 290 K, noiseless load
 RS1 src1 p1 50 dtemp={T0_CELSIUS - corner.temp:.4g}
-CB1 p1 pad 1u
+CB1 p1 pad 1n
 CPAD pad 0 150f
-CB2 rfout p2 1u
+CB2 rfout p2 1n
 RS2 p2 0 50 noisy=0
 VS1 src1 0 dc 0 ac 1
 
@@ -32,6 +32,7 @@ set filetype=ascii
 noise v(p2) VS1 dec 40 200meg 1.6g
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
+quit
 .endc
 .end
 """

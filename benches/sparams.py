@@ -25,6 +25,7 @@ alter VS1 ac = 0
 alter VS2 ac = 1
 ac dec 40 10meg 10g
 write drive2.raw v(p1) v(p2)
+quit
 .endc
 .end
 """

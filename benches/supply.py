@@ -21,6 +21,7 @@ set num_threads=1
 set filetype=ascii
 ac dec 40 10meg 200meg
 write supply.raw v(p2)
+quit
 .endc
 .end
 """

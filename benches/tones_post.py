@@ -10,7 +10,6 @@ from arona import measure, spice  # noqa: E402
 
 CYCLES_200 = 10
 CYCLES_900 = 45
-TONE_AMPLITUDE = 20e-3
 
 
 def code_from_log(log, vdd):
@@ -39,7 +38,8 @@ def main():
         figures = {"rin_ohm": (voltage / current).real, "code": code_from_log(log, vdd)}
         if "gain" in wanted:
             output = measure.phasor(time, spice.vector(plot, "v(p2)"), 900e6, CYCLES_900)
-            figures["gain_db"] = float(measure.db20(2 * output / TONE_AMPLITUDE))
+            tone = measure.phasor(time, source, 900e6, CYCLES_900)
+            figures["gain_db"] = float(measure.db20(2 * output / tone))
         if "power" in wanted:
             figures["power_mw"] = -spice.printed(log, "supply_a") * vdd * 1e3
     except (spice.SimulationError, ValueError) as error:

@@ -16,15 +16,16 @@ REN en_src en 50
 VCLK clk_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 RCLK clk_src clk 50
 
-* RF port: 50 ohm, DC block, pad; -30 dBm tone after CAL_DONE
+* RF port: 50 ohm, 1 nF DC block (settles in 0.2 us), pad; -30 dBm tone after CAL_DONE
 V200 src1 0 sin(0 20m 200meg 4.4u)
 RS1 src1 p1 50
-CB1 p1 pad 1u
+CB1 p1 pad 1n
 CPAD pad 0 150f
 
 * output port
-CB2 rfout p2 1u
+CB2 rfout p2 1n
 RS2 p2 0 50
+
 
 * reference current and resistor
 IIREF vdd iref 10u
@@ -42,10 +43,13 @@ CDONE cal_done 0 10f
 .meas tran code3_v find v(xtop.code3) at=4.39u
 .meas tran code4_v find v(xtop.code4) at=4.39u
 
+* One run only: ngspice -b runs the circuit again after the control block unless it quits,
+* and the search's VVP image can't be started twice.
 .control
 set num_threads=1
 run
 set filetype=ascii
 write tones.raw v(src1) v(p1)
+quit
 .endc
 .end

@@ -35,8 +35,9 @@ XM2n OUT G2N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=30 ad=26.1 as=2
 XM2p OUT G2P TOP TOP sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.3    $ about 15 mS at 3.7 mA, own n-well on TOP
 
 * inverter supply
-XM2s TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7    $ 75 x the diode, 3.7 mA, long L for supply rejection
-XM2sd IB_INV IB_INV VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ M2s/75 for 50 uA
+XM2s TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=675 l=0.5 nf=75 ad=99.18 as=99.18 pd=706 ps=706    $ two halves of 75 x the diode, 3.7 mA at low VSG, long L for supply rejection
+XM2s2 TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=675 l=0.5 nf=75 ad=99.18 as=99.18 pd=706 ps=706
+XM2sd IB_INV IB_INV VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16    $ M2s/75 for 50 uA, 9 um fingers as M2s
 XRg2s IB_INV G2S VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm into the gate bypass
 XCG2S VDD G2S VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=4 nf=60 ad=87 as=88.45 pd=625.8 ps=636.4    $ 20 pF, 5 x M2s gate, so the gate follows VDD
 XCP1 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CP, 17 pF each

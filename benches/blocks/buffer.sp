@@ -27,5 +27,6 @@ ac lin 3 100meg 1.6g
 let gain = mag(v(p2)/v(in))
 let zin_ohm = mag(v(in)/((v(src)-v(in))/90))
 print gain zin_ohm
+quit
 .endc
 .end

@@ -7,11 +7,11 @@ ARONA core block bench, loaded by the output buffer
 * source and port: 50 ohm, DC block, 150 fF pad
 VS src 0 dc 0 ac 1
 RS src p1 50
-CB1 p1 pad 1u
+CB1 p1 pad 1n
 CPAD pad 0 150f
 
 * output port
-CB2 rfout p2 1u
+CB2 rfout p2 1n
 RL p2 0 50
 
 * supply and bench bias currents, trimmed code 13.5 of the DAC
@@ -44,5 +44,6 @@ noise v(p2) VS lin 3 200meg 1.6g
 setplot noise1
 let nf_db = db(inoise_spectrum/sqrt(4*1.380649e-23*300.15*50))
 print nf_db
+quit
 .endc
 .end

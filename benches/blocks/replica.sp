@@ -24,5 +24,6 @@ print v(xrep.xr) v(xrep.d1r) v(xrep.yr) v(idr) v(its)
 alter VT dc=1.8
 op
 print v(xrep.xr) v(rext)
+quit
 .endc
 .end

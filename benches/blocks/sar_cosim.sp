@@ -65,6 +65,7 @@ else
   echo "error: cal_done never rose"
 end
 echo "target = $&target"
+quit
 .endc
 
 .end

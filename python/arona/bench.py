@@ -55,9 +55,9 @@ def top_level(folder):
 
 PORTS = """* ports: 50 ohm, DC block, pad
 RS1 src1 p1 50
-CB1 p1 pad 1u
+CB1 p1 pad 1n
 CPAD pad 0 150f
-CB2 rfout p2 1u
+CB2 rfout p2 1n
 RS2 p2 src2 50
 """
 
@@ -92,6 +92,7 @@ CDONE cal_done 0 10f
 .control
 set num_threads=1
 run
+quit
 .endc
 .end
 """
