@@ -8,7 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from arona import bench, measure, spice  # noqa: E402
 
 
-def deck(corner, code):
+def deck(corner, code, both_ports=True):
+    second = """alter VS1 ac = 0
+alter VS2 ac = 1
+ac dec 40 10meg 10g
+write drive2.raw v(p1) v(p2)
+""" if both_ports else ""
     return f"""ARONA two-port S-parameters
 {corner.includes()}
 VDD vdd 0 {corner.vdd}
@@ -21,14 +26,21 @@ set num_threads=1
 set filetype=ascii
 ac dec 40 10meg 10g
 write drive1.raw v(p1) v(p2)
-alter VS1 ac = 0
-alter VS2 ac = 1
-ac dec 40 10meg 10g
-write drive2.raw v(p1) v(p2)
-quit
+{second}quit
 .endc
 .end
 """
+
+
+def match_before_calibration(corner):
+    """S11 over the band at the reset code, as the part powers up."""
+    folder = corner.folder / "reset_code"
+    print(f"one-port .ac at {corner.name}, reset code {bench.RESET_CODE}", flush=True)
+    spice.run(deck(corner, bench.RESET_CODE, both_ports=False), folder, "reset_code")
+    plot = spice.read_raw(folder / "drive1.raw")[0]
+    frequency = spice.vector(plot, "frequency").real
+    _, s11 = measure.band(frequency, measure.db20(measure.reflection(spice.vector(plot, "v(p1)"))), 0.1e9, 1.6e9)
+    return float(s11.max())
 
 
 def run(corner):
@@ -46,7 +58,7 @@ def run(corner):
     _, k_band = measure.band(frequency, k, 10e6, 10e9)
     _, delta_band = measure.band(frequency, delta, 10e6, 10e9)
     return {"s21_min_db": float(s21.min()), "s11_max_db": float(s11.max()), "k_min": float(k_band.min()),
-            "delta_max": float(delta_band.max()), "code": code}
+            "delta_max": float(delta_band.max()), "code": code, "s11_reset_max_db": match_before_calibration(corner)}
 
 
 if __name__ == "__main__":

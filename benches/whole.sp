@@ -52,7 +52,7 @@ CDONE cal_done 0 10f
 set num_threads=1
 run
 set filetype=ascii
-write tones.raw v(src1) v(p1) v(p2) v(tone)
+write tones.raw v(src1) v(p1) v(p2) v(tone) v(en) v(cal_done) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0) v(xtop.az) v(xtop.test) v(xtop.latch) v(xtop.vrep) v(xtop.vext)
 quit
 .endc
 .end

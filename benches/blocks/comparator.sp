@@ -49,6 +49,9 @@ Xload OUT 0 0 vdd_load vdd_load load_out sky130_fd_sc_hd__buf_2
 Cw_out OUT 0 10f $ estimated wire load
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* Tighten reltol, because the decision rests on microvolt differences at the
+* preamplifier input.
 .options reltol=1e-4
 
 * analysis
@@ -59,7 +62,8 @@ tran 20p 1.9u 0 0.2n
 
 * measures
 let vhalf = 0.5*v(vdd_dut)[0]
-let failed = 0
+let sampled = 1
+let toggled = 1
 
 * Sample OUT on each LATCH falling edge and again 50 ns later, when only
 * the SR latch holds the decision. A failed measure leaves -1.
@@ -90,7 +94,7 @@ let samples[6] = hold2
 let samples[7] = hold3
 if vecmin(samples) lt -0.5
   echo "error: OUT not sampled"
-  let failed = 1
+  let sampled = 0
 end
 let bit0 = sample0 gt vhalf
 let bit1 = sample1 gt vhalf
@@ -119,29 +123,40 @@ end
 let t_decide_ns = 1e9*vecmax(t_decide)
 if vecmin(t_decide) lt 0
   echo "error: OUT did not toggle on bits 1 to 3"
-  let failed = 1
+  let toggled = 0
 end
 
 * Take the static current with TEST high before LATCH, and the mean over bit 2.
+let idd_quiet = 1
+let idd_bit = 1
 meas tran idd_quiet avg i(Vdut) from=1250n to=1295n
 meas tran idd_bit avg i(Vdut) from=1000n to=1400n
 let idd_static_ua = -1e6*idd_quiet
 let idd_avg_ua = -1e6*idd_bit
 
-echo "out_pos = $&out_pos"
-echo "out_neg = $&out_neg"
-if failed eq 0
+if sampled eq 1
+  echo "out_pos = $&out_pos"
+  echo "out_neg = $&out_neg"
+end
+if toggled eq 1
   echo "t_decide_ns = $&t_decide_ns"
 end
-echo "idd_static_ua = $&idd_static_ua"
-echo "idd_avg_ua = $&idd_avg_ua"
+if idd_quiet lt 0.5
+  echo "idd_static_ua = $&idd_static_ua"
+end
+if idd_bit lt 0.5
+  echo "idd_avg_ua = $&idd_avg_ua"
+end
 
 * Turn the bias off and check that only leakage remains.
 alter Ib dc=0
 tran 20p 300n 0 0.5n
+let idd_off = 1
 meas tran idd_off avg i(Vdut) from=100n to=290n
 let idd_off_na = -1e9*idd_off
-echo "idd_off_na = $&idd_off_na"
+if idd_off lt 0.5
+  echo "idd_off_na = $&idd_off_na"
+end
 .endc
 
 .end

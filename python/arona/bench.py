@@ -10,6 +10,7 @@ from . import spice
 ROOT = Path(__file__).resolve().parents[2]
 VVP = ROOT / "build" / "arona_sar_cosim.vvp"
 CODE_BITS = 5
+RESET_CODE = 16
 
 
 class Corner:

@@ -11,6 +11,11 @@ class MeasurementError(ValueError):
     """A figure cannot be taken from the data given."""
 
 
+def reflection(port_voltage, source=1.0):
+    """S11 of a port driven through 50 ohm by a source of amplitude `source`: 2 V1 / Vs - 1."""
+    return 2 * np.asarray(port_voltage, dtype=complex) / source - 1
+
+
 def two_port(frequency, v1_drive1, v2_drive1, v1_drive2, v2_drive2, source=1.0):
     """S-parameters of a two-port driven in turn from each 50 ohm port.
 
@@ -22,10 +27,10 @@ def two_port(frequency, v1_drive1, v2_drive1, v1_drive2, v2_drive2, source=1.0):
     if any(array.shape != frequency.shape for array in arrays) or frequency.size < 2:
         raise MeasurementError("port voltages and frequencies differ in length")
     s = np.empty((frequency.size, 2, 2), dtype=complex)
-    s[:, 0, 0] = 2 * arrays[0] / source - 1
+    s[:, 0, 0] = reflection(arrays[0], source)
     s[:, 1, 0] = 2 * arrays[1] / source
     s[:, 0, 1] = 2 * arrays[2] / source
-    s[:, 1, 1] = 2 * arrays[3] / source - 1
+    s[:, 1, 1] = reflection(arrays[3], source)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
 
 
