@@ -181,3 +181,46 @@ Blank lines in ASCII raw files
 Control-block comparisons
    In a ``.control`` block, ``let a = b > c`` is read as output redirection and
    writes a file. Decks use ``gt`` and ``lt``.
+
+CPU time of each bench
+----------------------
+
+Measured once with ``/usr/bin/time signoff sim signoff/arona.toml BENCH --corner tt``
+on this machine (user plus system seconds of the whole command, schematic
+netlists). Each command bench includes its own calibration run, which takes
+about 40 s of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at tt
+     - Runs in a full sign-off
+   * - whole
+     - 99 s
+     - 4 corners
+   * - sparams
+     - 51 s
+     - 4 corners
+   * - noise
+     - 48 s
+     - 4 corners
+   * - supply
+     - 44 s
+     - 4 corners
+   * - compression
+     - 262 s
+     - 4 corners
+   * - startup
+     - 4 s
+     - 4 corners
+   * - trim
+     - 2026 s for 20 samples, about 100 s a sample
+     - tt
+   * - logic
+     - 2 s
+     - once
+
+A full sign-off therefore takes about 4,100 CPU seconds (68 CPU minutes). The
+full run of ``signoff run signoff/arona.toml -j 6`` took 816 s of wall time for
+its spec check while other simulations shared the machine.

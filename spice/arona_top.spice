@@ -39,4 +39,14 @@ AOUT [DC4 DC3 DC2 DC1 DC0 DDONE DAZ DTEST DLATCH] [CODE4_L CODE3_L CODE2_L CODE1
 Cw_vrep VREP VSS 20f    $ estimated wire load
 Cw_vext VEXT VSS 20f    $ estimated wire load
 Cw_out OUT VSS 30f    $ estimated wire load, core to buffer
+Cw_inv IB_INV VSS 40f    $ estimated wire load, bias to core
+Cw_m3 IB_M3 VSS 40f    $ estimated wire load, bias to core
+Cw_cas IB_CAS VSS 40f    $ estimated wire load, bias to core
+Cw_buf IB_BUF VSS 40f    $ estimated wire load, bias to buffer
+Cw_dac IB_DAC VSS 40f    $ estimated wire load, bias to DAC
+Cw_rep IB_REP VSS 40f    $ estimated wire load, bias to replica
+Cw_cmp IB_CMP VSS 40f    $ estimated wire load, bias to comparator
+Cw_itest ITEST VSS 40f    $ estimated wire load, bias to replica
+Cw_idac IDAC_CORE VSS 60f    $ estimated wire load, DAC to core
+Cw_idrep IDAC_REP VSS 30f    $ estimated wire load, DAC to replica
 .ends

@@ -1,0 +1,102 @@
+# ARONA
+
+ARONA is an inductorless wideband low-noise amplifier for the shared receive input of a multistandard radio SoC, built as a SKY130 hard block. It covers 0.1 to 1.6 GHz from a single-ended 50 ohm port, cancels the noise of its matching device, and trims its own input match at power-up. It runs from the 1.62 to 1.98 V supply that the die's digital logic shares, from -40 to 85 C.
+
+A cascode common-gate stage (M1, M1c) sets the input resistance to about 1/gm1 and drives a 300 ohm poly load R1. A current-reuse CMOS inverter (M2n, M2p) senses the input node through MIM coupling capacitors, and a PMOS transconductor (M3) senses M1's drain. Their currents sum in one load RL, which returns to VSS through a 120 pF capacitor so that it carries no DC. M1's channel noise appears in antiphase at its source and drain, so it cancels at the output once gm3·R1 matches gm2·Rs. A source follower drives the 50 ohm output.
+
+At enable, a 5-bit successive-approximation search sets the current DAC that biases M1. It compares a 1:40 replica of the input stage with the external 2.00 kohm resistor, using a 10 uA test step and an auto-zeroed comparator, then holds the code and stops its own clock.
+
+```
+ RFIN ──┬──── M1 (CG) ── M1c ── Y ──R1── VDD
+        │ sink = 40·IDAC           │
+        │                        Cc3 → M3 (PMOS, source on VDD)
+        ├── Ccn → M2n ┐            │
+        └── Ccp → M2p ┴─── OUT ────┴── RL ── CL ── VSS
+              (TOP fed by M2s, CP)  │
+                                  Ccb → source follower ── RFOUT
+ IREF → bias (constant-gm core, mirrors) → IB_* ─┬→ core, buffer, comparator
+                                                └→ DAC ─ IDAC_CORE → core sink
+                                                      └ IDAC_REP → replica ─┐
+ REXT ──────────────────────────────────────────────────────────────────────┴→ comparator → search (SystemVerilog) → CODE[4:0]
+```
+
+## Results
+
+The table is the verdict of `signoff run signoff/arona.toml`, run in full on this machine at the four locked corners on the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no block is drawn yet). Every figure is taken after the calibration has run on transistors at that corner. `.ci/run` repeats this run on every landing.
+
+| Row | Limit | Worst value | Worst corner | Netlist |
+|---|---|---|---|---|
+| S21, 0.1 to 1.6 GHz | at least 11 dB | 13.84 dB | ff_cold | schematic |
+| S11, 0.1 to 1.6 GHz | at most -7 dB | -10.64 dB | ss_hot | schematic |
+| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.58 dB | ss_hot | schematic |
+| input P1dB at 900 MHz | at least -22 dBm | -20.21 dBm | ss_cold | schematic |
+| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.41 dB | ss_hot | schematic |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.8 | ss_cold | schematic |
+| Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.43 | ff_cold | schematic |
+| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 47.7 ohm | ss_cold | schematic |
+| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 45.4 to 51.3 ohm | tt | schematic |
+| gain at 900 MHz, whole circuit, typical | at least 11 dB | 16.4 dB | tt | schematic |
+| gain at 900 MHz, whole circuit | at least 11 dB | 14.8 dB | ff_cold | schematic |
+| power after calibration | at most 42 mW | 26.3 mW | tt | schematic |
+| bias start-up from EN | at most 1 us | 0.22 us | ss_cold | schematic |
+| search bench, failed checks | 0 | 0 | RTL | Icarus |
+| outputs unknown after reset | 0 | 0 | RTL | Icarus |
+| model against transistors, S21 at 900 MHz | at most 1 dB | not built | | |
+| routed search, violations; setup and hold slack | 0; at least 0 ns | not built | | |
+| stretch: S11 | at most -10 dB | -10.64 dB (met) | ss_hot | schematic |
+| stretch: NF | at most 4.5 dB | 4.58 dB (missed) | ss_hot | schematic |
+
+The calibrated codes were 16, 27, 9 and 8 at tt, ss_hot, ss_cold and ff_cold, out of 0 to 31. Before calibration, at the reset code 16, the `sparams` bench also prints the input match as `s11_reset_max_db`.
+
+![S21, S11 and NF at tt](doc/rf_tt.png)
+
+![Power-up calibration at tt](doc/calibration_tt.png)
+
+Both plots are made by `doc/plots.py` from the sign-off run's output at tt (schematic).
+
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The model, the flow for the search, the layouts and extracted benches, and the planted faults are among them.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, shared with digital logic |
+| RFIN | input | 50 ohm single-ended, through an external DC block (the benches use 1 nF and 150 fF of pad) |
+| RFOUT | output | source follower, about 0.3 V DC, into 50 ohm through an external DC block |
+| IREF | input | 10 uA reference current flowing into the pin |
+| REXT | analog | external 2.00 kohm 0.1% resistor to VSS |
+| CLK | input | 10 MHz clock, 1.8 V CMOS |
+| EN | input | active high; low powers every bias down and resets the search |
+| CAL_DONE | output | high while the trimmed code is held |
+
+EN is the only reset of the search, so it must be held low while VDD ramps. After EN rises the search waits 16 clock cycles for the biases, takes four cycles for each of its five bits, raises CAL_DONE 38 cycles after EN (3.8 us at 10 MHz) and then gates its own clock.
+
+## Running it
+
+You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, GNU make, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, scikit-rf and pytest (`.ci/run` installs the Python packages). Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
+
+Run the whole circuit at the typical corner and print its figures (power-up, calibration through d_cosim, Rin at 200 MHz, gain at 900 MHz, power and code):
+
+```
+make typical
+```
+
+Run the tests: the measurement tests in pytest, then the whole sign-off at every corner:
+
+```
+make test
+```
+
+While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file: core, buffer, bias, DAC, replica, comparator, and the top level that wires them |
+| `rtl/` | the search (`arona_sar.sv`) and its d_cosim wrapper |
+| `benches/` | sign-off benches; `benches/blocks/` holds one bench for each block |
+| `python/arona/` | ngspice runner, ASCII raw reader and RF measurements |
+| `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and the Icarus benches in `tests/logic/` |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `doc/` | design review table, design notes and datasheet plots |
