@@ -37,12 +37,10 @@ quit
 
 
 def run(corner):
-    code, _ = bench.calibrate(corner)
-    folder = corner.folder / "compression"
     # available power from a 50 ohm source of EMF amplitude A is A^2 / 400 ohm
     amplitudes = [np.sqrt(400 * 1e-3 * 10 ** (power / 10)) for power in POWERS_DBM]
-    print(f"900 MHz transients at {corner.name}, code {code}, {len(POWERS_DBM)} powers", flush=True)
-    spice.run(deck(corner, code, amplitudes), folder, "compression")
+    code, folder = bench.run_calibrated(corner, "compression", f"900 MHz transients at {len(POWERS_DBM)} powers",
+                                        lambda code: deck(corner, code, amplitudes))
     output = []
     for index, power in enumerate(POWERS_DBM):
         plot = spice.read_raw(folder / f"tone{index}.raw")[0]

@@ -39,15 +39,10 @@ quit
 
 
 def run(corner):
-    code, _ = bench.calibrate(corner)
-    folder = corner.folder / "noise"
-    print(f".noise at {corner.name}, code {code}", flush=True)
-    spice.run(deck(corner, code), folder, "noise")
+    code, folder = bench.run_calibrated(corner, "noise", ".noise", lambda code: deck(corner, code))
     plot = spice.read_raw(folder / "noise.raw")[0]
-    frequency = spice.vector(plot, "frequency").real
     figure = measure.noise_figure(spice.vector(plot, "inoise_spectrum").real)
-    band_frequency, band_figure = measure.band(frequency, figure, 0.2e9, 1.6e9)
-    where, worst = measure.worst(list(band_frequency), band_figure, "max")
+    where, worst = measure.band_worst(spice.vector(plot, "frequency").real, figure, 0.2e9, 1.6e9, "max")
     print(f"worst NF {worst:.2f} dB at {where / 1e9:.3f} GHz", flush=True)
     return {"nf_max_db": worst, "code": code}
 

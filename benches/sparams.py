@@ -39,26 +39,23 @@ def match_before_calibration(corner):
     spice.run(deck(corner, bench.RESET_CODE, both_ports=False), folder, "reset_code")
     plot = spice.read_raw(folder / "drive1.raw")[0]
     frequency = spice.vector(plot, "frequency").real
-    _, s11 = measure.band(frequency, measure.db20(measure.reflection(spice.vector(plot, "v(p1)"))), 0.1e9, 1.6e9)
-    return float(s11.max())
+    return measure.band_worst(frequency, measure.db20(measure.reflection(spice.vector(plot, "v(p1)"))), 0.1e9, 1.6e9, "max")[1]
 
 
 def run(corner):
-    code, _ = bench.calibrate(corner)
-    folder = corner.folder / "sparams"
-    print(f"two-port .ac at {corner.name}, code {code}", flush=True)
-    spice.run(deck(corner, code), folder, "sparams")
+    code, folder = bench.run_calibrated(corner, "sparams", "two-port .ac", lambda code: deck(corner, code))
     first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
     frequency = spice.vector(first, "frequency").real
     network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
                                spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
     k, delta = measure.rollett(network)
-    _, s21 = measure.band(frequency, measure.db20(network.s[:, 1, 0]), 0.1e9, 1.6e9)
-    _, s11 = measure.band(frequency, measure.db20(network.s[:, 0, 0]), 0.1e9, 1.6e9)
-    _, k_band = measure.band(frequency, k, 10e6, 10e9)
-    _, delta_band = measure.band(frequency, delta, 10e6, 10e9)
-    return {"s21_min_db": float(s21.min()), "s11_max_db": float(s11.max()), "k_min": float(k_band.min()),
-            "delta_max": float(delta_band.max()), "code": code, "s11_reset_max_db": match_before_calibration(corner)}
+    figures = {
+        "s21_min_db": measure.band_worst(frequency, measure.db20(network.s[:, 1, 0]), 0.1e9, 1.6e9, "min")[1],
+        "s11_max_db": measure.band_worst(frequency, measure.db20(network.s[:, 0, 0]), 0.1e9, 1.6e9, "max")[1],
+        "k_min": measure.band_worst(frequency, k, 10e6, 10e9, "min")[1],
+        "delta_max": measure.band_worst(frequency, delta, 10e6, 10e9, "max")[1],
+    }
+    return figures | {"code": code, "s11_reset_max_db": match_before_calibration(corner)}
 
 
 if __name__ == "__main__":

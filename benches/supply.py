@@ -28,14 +28,10 @@ quit
 
 
 def run(corner):
-    code, _ = bench.calibrate(corner)
-    folder = corner.folder / "supply"
-    print(f".ac from VDD at {corner.name}, code {code}", flush=True)
-    spice.run(deck(corner, code), folder, "supply")
+    code, folder = bench.run_calibrated(corner, "supply", ".ac from VDD", lambda code: deck(corner, code))
     plot = spice.read_raw(folder / "supply.raw")[0]
-    frequency = spice.vector(plot, "frequency").real
-    band_frequency, gain = measure.band(frequency, measure.db20(spice.vector(plot, "v(p2)")), 10e6, 200e6)
-    where, worst = measure.worst(list(band_frequency), gain, "max")
+    gain = measure.db20(spice.vector(plot, "v(p2)"))
+    where, worst = measure.band_worst(spice.vector(plot, "frequency").real, gain, 10e6, 200e6, "max")
     print(f"worst supply gain {worst:.2f} dB at {where / 1e6:.1f} MHz", flush=True)
     return {"vdd_gain_max_db": worst, "code": code}
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arona.measure import (BOLTZMANN, T0, MeasurementError, band, dbm, input_p1db, noise_figure, phasor,
+from arona.measure import (BOLTZMANN, T0, MeasurementError, band, band_worst, dbm, input_p1db, noise_figure, phasor,
                            rollett, two_port, worst)
 from arona.spice import read_raw, run, vector
 
@@ -286,3 +286,13 @@ def test_worst_rejects_bad_input():
         worst([], [], "min")
     with pytest.raises(MeasurementError, match="sense"):
         worst(["a"], [1.0], "worst")
+
+
+def test_band_worst_takes_the_worst_inside_the_band_only():
+    frequency = [1e8, 2e8, 3e8, 4e8, 5e8]
+    values = [9.0, 1.0, 7.0, 3.0, -9.0]
+    print("band_worst on 0.2 to 0.4 GHz, both senses, both orders")
+    assert band_worst(frequency, values, 2e8, 4e8, "max") == (3e8, 7.0)
+    assert band_worst(frequency, values, 2e8, 4e8, "min") == (2e8, 1.0)
+    assert band_worst(frequency[::-1], values[::-1], 2e8, 4e8, "max") == (3e8, 7.0)
+    assert band_worst(frequency[::-1], values[::-1], 2e8, 4e8, "min") == (2e8, 1.0)

@@ -116,6 +116,15 @@ def calibrate(corner):
     return code, done
 
 
+def run_calibrated(corner, name, what, make_deck):
+    """Calibrate at this corner, then run the deck that make_deck(code) writes; return the code and its folder."""
+    code, _ = calibrate(corner)
+    folder = corner.folder / name
+    print(f"{what} at {corner.name}, code {code}", flush=True)
+    spice.run(make_deck(code), folder, name)
+    return code, folder
+
+
 def rf_path(corner, code, supply="vdd"):
     """Bias, DAC, core and buffer, with the calibrated code as five DC levels."""
     levels = "".join(f"VCODE{bit} code{bit} {supply if code >> bit & 1 else 0} 0\n" for bit in range(CODE_BITS))

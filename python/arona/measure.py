@@ -70,6 +70,12 @@ def worst(labels, values, sense):
     return labels[index], float(values[index])
 
 
+def band_worst(frequency, values, low, high, sense):
+    """The worst value within [low, high] and the frequency where it falls."""
+    band_frequency, band_values = band(frequency, values, low, high)
+    return worst(list(band_frequency), band_values, sense)
+
+
 def noise_figure(input_noise, source_resistance=50.0, source_temperature=T0):
     """NF in dB from the input-referred noise voltage density (V/sqrt(Hz)) of .noise.
 
