@@ -65,9 +65,12 @@ Bench DC block that never settled
 
 Replica test-step chord
    The replica measures the chord of a +/-5 uA step, which is larger than the
-   small-signal 1/gm at the centre current. The search therefore lands 3 to 7%
-   low in Rin (46.4 to 48.6 ohm over the four corners with ideal bias, hand
-   run). This is inside the window and is left as it is for now.
+   small-signal 1/gm at the centre current. With equal test currents the
+   search landed 2 to 5% low in Rin: 47.7 to 49.1 ohm at the four corners in
+   the whole bench, and a mean of 48.5 ohm over the 20 mismatch samples of the
+   trim bench at tt (``signoff run signoff/arona.toml``, schematic). The REXT
+   branch of the test mirror is now 3% wider (10.3 uA), so the comparison sits
+   at the chord that matches 50 ohm of small-signal input resistance.
 
 Bias and DAC
 ~~~~~~~~~~~~

@@ -26,7 +26,7 @@ XCGS VSS GSR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.1
 * test current mirror from ITEST
 XMtd ITEST ITEST VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74    $ 10 uA diode, large area for matching
 XMt1 T1 ITEST VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74    $ 10 uA into the replica, 0.5% sigma
-XMt2 T2 ITEST VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74    $ 10 uA into REXT, matched to T1
+XMt2 T2 ITEST VDD VDD sky130_fd_pr__pfet_01v8 w=24.72 l=1 nf=4 ad=3.584 as=5.377 pd=25.88 ps=38.82    $ 10.3 uA into REXT: the replica step reads its chord, 3% above the small-signal Rin at 200 MHz
 XMt3 IDAC_REP ITEST VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16    $ ITEST/2 added to the sink
 
 * test current steering
