@@ -22,31 +22,31 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The table is the verdict of `signoff run signoff/arona.toml`, run in full on this machine at the four locked corners on the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no block is drawn yet). Every figure is taken after the calibration has run on transistors at that corner. `.ci/run` repeats this run on every landing.
+The table is the verdict of `signoff run signoff/arona.toml -j 8`, the sign-off that `make test` and `.ci/run` make, run on 2026-12-23 at the four locked corners on the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no block is drawn yet). Every figure is taken after the calibration has run on transistors at that corner.
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
 | S21, 0.1 to 1.6 GHz | at least 11 dB | 13.84 dB | ff_cold | schematic |
-| S11, 0.1 to 1.6 GHz | at most -7 dB | -10.64 dB | ss_hot | schematic |
-| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.58 dB | ss_hot | schematic |
-| input P1dB at 900 MHz | at least -22 dBm | -20.21 dBm | ss_cold | schematic |
-| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.41 dB | ss_hot | schematic |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.8 | ss_cold | schematic |
+| S11, 0.1 to 1.6 GHz | at most -7 dB | -10.73 dB | ss_hot | schematic |
+| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.57 dB | ss_hot | schematic |
+| input P1dB at 900 MHz | at least -22 dBm | -20.26 dBm | ss_hot | schematic |
+| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.54 dB | ss_hot | schematic |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | ss_cold | schematic |
 | Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.43 | ff_cold | schematic |
-| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 47.7 ohm | ss_cold | schematic |
-| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 45.4 to 51.3 ohm | tt | schematic |
+| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 48.7 ohm | ss_cold | schematic |
+| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 45.9 to 52.2 ohm, mean 49.4 ohm | tt | schematic |
 | gain at 900 MHz, whole circuit, typical | at least 11 dB | 16.4 dB | tt | schematic |
 | gain at 900 MHz, whole circuit | at least 11 dB | 14.8 dB | ff_cold | schematic |
-| power after calibration | at most 42 mW | 26.3 mW | tt | schematic |
+| power after calibration | at most 42 mW | 26.4 mW | tt | schematic |
 | bias start-up from EN | at most 1 us | 0.22 us | ss_cold | schematic |
 | search bench, failed checks | 0 | 0 | RTL | Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | Icarus |
 | model against transistors, S21 at 900 MHz | at most 1 dB | not built | | |
 | routed search, violations; setup and hold slack | 0; at least 0 ns | not built | | |
-| stretch: S11 | at most -10 dB | -10.64 dB (met) | ss_hot | schematic |
-| stretch: NF | at most 4.5 dB | 4.58 dB (missed) | ss_hot | schematic |
+| stretch: S11 | at most -10 dB | -10.73 dB (met) | ss_hot | schematic |
+| stretch: NF | at most 4.5 dB | 4.57 dB (missed) | ss_hot | schematic |
 
-The calibrated codes were 16, 27, 9 and 8 at tt, ss_hot, ss_cold and ff_cold, out of 0 to 31. Before calibration, at the reset code 16, the `sparams` bench also prints the input match as `s11_reset_max_db`.
+The calibrated codes were 15, 26, 8 and 7 at tt, ss_hot, ss_cold and ff_cold, out of 0 to 31. Before calibration, at the reset code 16, the worst S11 over the band is -11.4, -11.2, -10.8 and -11.3 dB at the same corners (`s11_reset_max_db` of the `sparams` bench).
 
 ![S21, S11 and NF at tt](doc/rf_tt.png)
 
