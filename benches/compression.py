@@ -11,13 +11,13 @@ from arona import bench, measure, spice  # noqa: E402
 
 TONE = 900e6
 POWERS_DBM = [-40, -34, -30, -28, -26, -24, -22, -20, -18, -16, -13, -10]
-CYCLES = 10
-SETTLE_CYCLES = 8
+CYCLES = 8
+SETTLE_CYCLES = 6
 
 
 def deck(corner, code, amplitudes):
     stop = (CYCLES + SETTLE_CYCLES) / TONE
-    runs = "\n".join(f"alter VS1 sin = [ 0 {amplitude:.6g} {TONE:g} 0 ]\ntran 2p {stop:.6g} 0 5p\nwrite tone{index}.raw v(p2)"
+    runs = "\n".join(f"alter VS1 sin = [ 0 {amplitude:.6g} {TONE:g} 0 ]\ntran 4p {stop:.6g} 0 8p\nwrite tone{index}.raw v(p2)"
                      for index, amplitude in enumerate(amplitudes))
     return f"""ARONA compression at 900 MHz
 {corner.includes()}

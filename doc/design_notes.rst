@@ -113,6 +113,12 @@ DAC unit too weak at 1.62 V
    with high pin voltages. The unit is now 2 um wide and the steering switches
    are twice as wide.
 
+Compression bench over its CPU budget
+   The first compression bench ran 18 periods of 900 MHz at a 5 ps step for
+   each of its 12 powers and took 262 s of CPU at tt, over its 4-minute budget.
+   It now runs 14 periods at an 8 ps step and takes 110 s, with P1dB moving
+   from -18.36 to -18.37 dBm at tt.
+
 Comparator
 ~~~~~~~~~~
 
@@ -212,7 +218,7 @@ about 40 s of it.
      - 44 s
      - 4 corners
    * - compression
-     - 262 s
+     - 110 s
      - 4 corners
    * - startup
      - 4 s
@@ -224,6 +230,6 @@ about 40 s of it.
      - 2 s
      - once
 
-A full sign-off therefore takes about 4,100 CPU seconds (68 CPU minutes). The
-full run of ``signoff run signoff/arona.toml -j 6`` took 816 s of wall time for
-its spec check while other simulations shared the machine.
+A full sign-off therefore takes about 3,450 CPU seconds (58 CPU minutes). On
+this machine's 8 cores ``.ci/run`` took 512 s of wall time from a clean clone
+before the compression bench was shortened.
