@@ -113,12 +113,6 @@ DAC unit too weak at 1.62 V
    with high pin voltages. The unit is now 2 um wide and the steering switches
    are twice as wide.
 
-Compression bench over its CPU budget
-   The first compression bench ran 18 periods of 900 MHz at a 5 ps step for
-   each of its 12 powers and took 262 s of CPU at tt, over its 4-minute budget.
-   It now runs 14 periods at an 8 ps step and takes 110 s, with P1dB moving
-   from -18.36 to -18.37 dBm at tt.
-
 Comparator
 ~~~~~~~~~~
 
@@ -190,6 +184,12 @@ Blank lines in ASCII raw files
 Control-block comparisons
    In a ``.control`` block, ``let a = b > c`` is read as output redirection and
    writes a file. Decks use ``gt`` and ``lt``.
+
+Compression bench over its CPU budget
+   The first compression bench ran 18 periods of 900 MHz at a 5 ps step for
+   each of its 12 powers and took 262 s of CPU at tt, over its 4-minute budget.
+   It now runs 14 periods at an 8 ps step and takes 110 s, with P1dB moving
+   from -18.36 to -18.37 dBm at tt.
 
 CPU time of each bench
 ----------------------
