@@ -9,8 +9,17 @@ import pytest
 from arona.spice import SimulationError, printed, read_raw, run, vector
 
 CASES = Path(__file__).resolve().parent / "cases"
-SERIES_RAW = CASES / "series_two_port.raw"
-DIVIDER_RAW = CASES / "divider_dc.raw"
+DECKS = ("series_two_port", "divider_dc")
+
+
+@pytest.fixture(scope="module")
+def made(tmp_path_factory):
+    """Raw files made afresh from the decks in tests/cases, one folder for the module."""
+    folder = tmp_path_factory.mktemp("raw")
+    for deck in DECKS:
+        print(f"running {deck}.sp in {folder}")
+        run((CASES / f"{deck}.sp").read_text(), folder, deck)
+    return {deck: folder / f"{deck}.raw" for deck in DECKS}
 
 
 def lines_of(path):
@@ -28,10 +37,10 @@ def first_line(lines, pattern):
     return next(index for index, line in enumerate(lines) if re.search(pattern, line))
 
 
-# stored ngspice output
+# ngspice output
 
-def test_complex_raw_holds_both_plots():
-    plots = read_raw(SERIES_RAW)
+def test_complex_raw_holds_both_plots(made):
+    plots = read_raw(made["series_two_port"])
     assert [plot["name"] for plot in plots] == ["AC Analysis", "AC Analysis"]
     assert plots[0]["title"].lower() == "series resistor two-port driven from each port in turn"
 
@@ -42,8 +51,8 @@ def test_complex_raw_holds_both_plots():
         np.testing.assert_allclose(vector(plot, far), 1 / 3, atol=1e-12)
 
 
-def test_real_raw_reads_floats():
-    plot, = read_raw(DIVIDER_RAW)
+def test_real_raw_reads_floats(made):
+    plot, = read_raw(made["divider_dc"])
     sweep = vector(plot, "v(v-sweep)")
     assert sweep.dtype == float
     np.testing.assert_allclose(sweep, [0, 0.25, 0.5, 0.75, 1.0], atol=1e-15)
@@ -51,23 +60,11 @@ def test_real_raw_reads_floats():
     np.testing.assert_allclose(vector(plot, "i(v1)"), -sweep / 4e3, rtol=1e-12, atol=1e-18)
 
 
-def test_vector_ignores_case_and_names_missing():
-    plot, = read_raw(DIVIDER_RAW)
+def test_vector_ignores_case_and_names_missing(made):
+    plot, = read_raw(made["divider_dc"])
     assert vector(plot, "V(OUT)") is vector(plot, "v(out)")
     with pytest.raises(SimulationError, match=r"no vector v\(in\)"):
         vector(plot, "v(in)")
-
-
-@pytest.mark.parametrize("deck", ["series_two_port", "divider_dc"])
-def test_stored_raw_matches_fresh_run(tmp_path, deck):
-    print(f"running {deck}.sp in {tmp_path}")
-    run((CASES / f"{deck}.sp").read_text(), tmp_path, deck)
-    fresh, stored = read_raw(tmp_path / f"{deck}.raw"), read_raw(CASES / f"{deck}.raw")
-    assert len(fresh) == len(stored)
-    for new, old in zip(fresh, stored):
-        assert list(new["vectors"]) == list(old["vectors"])
-        for name in old["vectors"]:
-            np.testing.assert_allclose(new["vectors"][name], old["vectors"][name], rtol=1e-12, atol=1e-18)
 
 
 # missing, empty and damaged files
@@ -145,24 +142,24 @@ DAMAGE = {
 
 
 @pytest.mark.parametrize("damage", list(DAMAGE))
-def test_damaged_raw_raises(tmp_path, damage):
+def test_damaged_raw_raises(tmp_path, damage, made):
     edit, message = DAMAGE[damage]
-    path = write_copy(tmp_path, "damaged.raw", edit(lines_of(SERIES_RAW)))
+    path = write_copy(tmp_path, "damaged.raw", edit(lines_of(made["series_two_port"])))
     with pytest.raises(SimulationError, match=message) as caught:
         read_raw(path)
     print(f"{damage}: {caught.value}")
 
 
-def test_fewer_points_than_header_in_last_plot_raises(tmp_path):
-    lines = lines_of(DIVIDER_RAW)
+def test_fewer_points_than_header_in_last_plot_raises(tmp_path, made):
+    lines = lines_of(made["divider_dc"])
     index = first_line(lines, r"^No. Points:")
     path = write_copy(tmp_path, "short.raw", lines[:index] + ["No. Points: 6\n"] + lines[index + 1:])
     with pytest.raises(SimulationError, match="truncated at point 5 of 6"):
         read_raw(path)
 
 
-def test_extra_points_name_the_count(tmp_path):
-    lines = lines_of(DIVIDER_RAW)
+def test_extra_points_name_the_count(tmp_path, made):
+    lines = lines_of(made["divider_dc"])
     index = first_line(lines, r"^No. Points:")
     path = write_copy(tmp_path, "long.raw", lines[:index] + ["No. Points: 4\n"] + lines[index + 1:])
     with pytest.raises(SimulationError) as caught:
@@ -171,8 +168,8 @@ def test_extra_points_name_the_count(tmp_path):
     assert re.search(r"(?i)point|count", str(caught.value).replace(str(path), ""))
 
 
-def test_fewer_variables_declared_name_the_count(tmp_path):
-    lines = lines_of(DIVIDER_RAW)
+def test_fewer_variables_declared_name_the_count(tmp_path, made):
+    lines = lines_of(made["divider_dc"])
     index = first_line(lines, r"^No. Variables:")
     path = write_copy(tmp_path, "narrow.raw", lines[:index] + ["No. Variables: 2\n"] + lines[index + 1:])
     with pytest.raises(SimulationError) as caught:
@@ -181,8 +178,8 @@ def test_fewer_variables_declared_name_the_count(tmp_path):
     assert re.search(r"(?i)variable|count", str(caught.value).replace(str(path), ""))
 
 
-def test_cut_inside_last_value_raises(tmp_path):
-    text = DIVIDER_RAW.read_text().rstrip("\n")
+def test_cut_inside_last_value_raises(tmp_path, made):
+    text = made["divider_dc"].read_text().rstrip("\n")
     path = tmp_path / "cut_last.raw"
     path.write_text(text[:-20])
     print(f"last line now '{path.read_text().splitlines()[-1]}'")

@@ -8,5 +8,6 @@ set num_threads=1
 dc V1 0 1 0.25
 set filetype=ascii
 write divider_dc.raw v(out) i(V1)
+quit
 .endc
 .end

@@ -22,5 +22,6 @@ setplot ac1
 write lpad_two_port.raw v(p1) v(p2)
 setplot ac2
 write lpad_two_port.raw v(p1) v(p2)
+quit
 .endc
 .end

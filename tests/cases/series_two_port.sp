@@ -21,5 +21,6 @@ setplot ac1
 write series_two_port.raw v(p1) v(p2)
 setplot ac2
 write series_two_port.raw v(p1) v(p2)
+quit
 .endc
 .end
