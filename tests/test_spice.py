@@ -158,24 +158,18 @@ def test_fewer_points_than_header_in_last_plot_raises(tmp_path, made):
         read_raw(path)
 
 
-def test_extra_points_name_the_count(tmp_path, made):
+@pytest.mark.parametrize("field, count, named", [
+    ("No. Points", 4, r"point|count"),
+    ("No. Variables", 2, r"variable|count"),
+])
+def test_understated_count_is_named(tmp_path, made, field, count, named):
     lines = lines_of(made["divider_dc"])
-    index = first_line(lines, r"^No. Points:")
-    path = write_copy(tmp_path, "long.raw", lines[:index] + ["No. Points: 4\n"] + lines[index + 1:])
+    index = first_line(lines, rf"^{field}:")
+    path = write_copy(tmp_path, "understated.raw", lines[:index] + [f"{field}: {count}\n"] + lines[index + 1:])
     with pytest.raises(SimulationError) as caught:
         read_raw(path)
     print(caught.value)
-    assert re.search(r"(?i)point|count", str(caught.value).replace(str(path), ""))
-
-
-def test_fewer_variables_declared_name_the_count(tmp_path, made):
-    lines = lines_of(made["divider_dc"])
-    index = first_line(lines, r"^No. Variables:")
-    path = write_copy(tmp_path, "narrow.raw", lines[:index] + ["No. Variables: 2\n"] + lines[index + 1:])
-    with pytest.raises(SimulationError) as caught:
-        read_raw(path)
-    print(caught.value)
-    assert re.search(r"(?i)variable|count", str(caught.value).replace(str(path), ""))
+    assert re.search(rf"(?i){named}", str(caught.value).replace(str(path), ""))
 
 
 def test_cut_inside_last_value_raises(tmp_path, made):
