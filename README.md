@@ -22,14 +22,14 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The table is the verdict of `signoff run signoff/arona.toml -j 8`, the sign-off that `make test` and `.ci/run` make, run on 2026-12-23 at the four locked corners on the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no block is drawn yet). Every figure is taken after the calibration has run on transistors at that corner.
+The table is the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone on 2026-12-23 (552 s of wall time on 8 cores), at the four locked corners on the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no block is drawn yet). Every figure is taken after the calibration has run on transistors at that corner.
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
 | S21, 0.1 to 1.6 GHz | at least 11 dB | 13.84 dB | ff_cold | schematic |
 | S11, 0.1 to 1.6 GHz | at most -7 dB | -10.73 dB | ss_hot | schematic |
 | NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.57 dB | ss_hot | schematic |
-| input P1dB at 900 MHz | at least -22 dBm | -20.26 dBm | ss_hot | schematic |
+| input P1dB at 900 MHz | at least -22 dBm | -20.22 dBm | ss_hot | schematic |
 | gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.54 dB | ss_hot | schematic |
 | Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | ss_cold | schematic |
 | Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.43 | ff_cold | schematic |
