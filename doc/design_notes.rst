@@ -231,5 +231,5 @@ about 40 s of it.
      - once
 
 A full sign-off therefore takes about 3,450 CPU seconds (58 CPU minutes). On
-this machine's 8 cores ``.ci/run`` took 512 s of wall time from a clean clone
-before the compression bench was shortened.
+this machine's 8 cores ``.ci/run`` took 552 s of wall time from a clean clone,
+most of it in the 20 trim samples.
