@@ -6,20 +6,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from arona import measure, spice  # noqa: E402
+from arona import bench, measure, spice  # noqa: E402
 
 CYCLES_200 = 10
 CYCLES_900 = 45
-
-
-def code_from_log(log, vdd):
-    code = 0
-    for bit in range(5):
-        level = spice.printed(log, f"code{bit}_v")
-        if abs(level - vdd / 2) < 0.3 * vdd:
-            raise spice.SimulationError(f"code bit {bit} sits at {level:.3f} V, neither low nor high")
-        code |= (level > vdd / 2) << bit
-    return code
 
 
 def main():
@@ -35,7 +25,7 @@ def main():
         source, port = spice.vector(plot, "v(src1)"), spice.vector(plot, "v(p1)")
         voltage = measure.phasor(time, port, 200e6, CYCLES_200)
         current = measure.phasor(time, (source - port) / 50, 200e6, CYCLES_200)
-        figures = {"rin_ohm": (voltage / current).real, "code": code_from_log(log, vdd)}
+        figures = {"rin_ohm": (voltage / current).real, "code": bench.code_from_log(log, vdd)}
         if "gain" in wanted:
             output = measure.phasor(time, spice.vector(plot, "v(p2)"), 900e6, CYCLES_900)
             tone = measure.phasor(time, source, 900e6, CYCLES_900)

@@ -28,7 +28,6 @@ CPAD pad 0 150f
 CB2 rfout p2 1n
 RS2 p2 0 50
 
-
 * reference current and resistor
 IIREF vdd iref 10u
 RREXT rext 0 2k

@@ -99,6 +99,17 @@ quit
 """
 
 
+def code_from_log(log, vdd):
+    """The code from the printed levels code0_v to code4_v; a level near VDD/2 is an error."""
+    code = 0
+    for bit in range(CODE_BITS):
+        level = spice.printed(log, f"code{bit}_v")
+        if abs(level - vdd / 2) < 0.3 * vdd:
+            raise spice.SimulationError(f"code bit {bit} sits at {level:.3f} V, neither low nor high")
+        code |= (level > vdd / 2) << bit
+    return code
+
+
 def calibrate(corner):
     """Run the search on transistors at this corner and return its code and CAL_DONE time."""
     folder = corner.folder / "calibration"
@@ -106,12 +117,7 @@ def calibrate(corner):
     print(f"calibration at {corner.name}: VDD ramp, EN, search through d_cosim", flush=True)
     log = spice.run(calibration_deck(corner, top_level(folder)), folder, "calibration")
     done = spice.printed(log, "cal_done_s")
-    code = 0
-    for bit in range(CODE_BITS):
-        level = spice.printed(log, f"code{bit}_v")
-        if abs(level - corner.vdd / 2) < 0.3 * corner.vdd:
-            raise spice.SimulationError(f"code bit {bit} sits at {level:.3f} V, neither low nor high")
-        code |= (level > corner.vdd / 2) << bit
+    code = code_from_log(log, corner.vdd)
     print(f"calibration at {corner.name}: code {code}, CAL_DONE at {done * 1e6:.3f} us", flush=True)
     return code, done
 
