@@ -7,13 +7,13 @@ XM1c Y GC D1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=40 ad=17.4 as=18.27
 XR1 VDD Y VSS sky130_fd_pr__res_high_po w=5.73 l=4.0    $ 300 ohm, sized for Y headroom at ss_hot and code 31
 
 * M1 and cascode gate bias, 10 uA stack
-XRcas IB_CAS G1B VSS sky130_fd_pr__res_high_po w=1.41 l=64    $ 15 kohm puts the cascode 0.15 V above M1's gate
-XMb1 G1B G1B XB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ M1/120 at 10 uA, same density
-XRb XB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=200    $ 46 kohm sets RFIN near 0.46 V
-XRg1 G1B G1 VSS sky130_fd_pr__res_high_po w=1.41 l=43    $ 10 kohm, with CG1 filters the stack noise
-XRgc IB_CAS GC VSS sky130_fd_pr__res_high_po w=1.41 l=43    $ 10 kohm, with CGC filters the stack noise
+XRcas IB_CAS G1B VSS sky130_fd_pr__res_high_po w=1.41 l=16    $ 3.9 kohm puts the cascode 0.15 V above M1's gate
+XMb1 G1B G1B XB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ M1/30 at 40 uA, same density
+XRb XB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=50    $ 11.5 kohm sets RFIN near 0.46 V and keeps G1B fast at start-up
+XRg1 G1B G1 VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm, with CG1 filters the stack noise and supply ripple
+XRgc IB_CAS GC VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm, with CGC filters the stack noise and supply ripple
 XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45    $ 4 pF, gate AC ground well above Cgs
-XCGC GC VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45    $ 4 pF, cascode gate AC ground
+XCGC GC VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32    $ 2 pF, cascode gate AC ground, 15 x Cgs of M1c
 
 * M1 current sink, 40 x IDAC
 XMs RFIN GS SD VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.3 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4    $ low Vdsat for 0.15 V headroom at code 31
@@ -28,18 +28,19 @@ XCGS VSS GS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=1
 XCcn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF, about 10 x M2n input with Miller; bottom plate on G2N
 XCcp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF, about 10 x M2p input with Miller
 XRF OUT G2N VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm self bias, noise shunted by Ccn
-XRFp G2P SDD VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm to the quiet 0.2 V of the sink diode, so M2p keeps out of triode
+XRT TOP G2N VSS sky130_fd_pr__res_high_po w=1.41 l=110    $ 25 kohm from the quiet TOP holds G2N about 0.2 V above OUT, so OUT sits below VGS and M2p keeps its headroom
+XRFp G2P VSS VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm to VSS: TOP then sits one VSG above VSS, which leaves M2s its headroom
 
 * current-reuse inverter
-XM2n OUT G2N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.3    $ about 45 mS at 5 mA
-XM2p OUT G2P TOP TOP sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.3    $ about 15 mS at 3.7 mA, own n-well on TOP
+XM2n OUT G2N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.2 nf=40 ad=34.8 as=37.2 pd=252.0 ps=268.8    $ about 65 mS at 7 mA, L = 0.2 for half the drain conductance of L = 0.15
+XM2p OUT G2P TOP TOP sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=40 ad=34.8 as=37.2 pd=252.0 ps=268.8    $ about 24 mS at 4.5 mA, own n-well on TOP
 
 * inverter supply
-XM2s TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=675 l=0.5 nf=75 ad=99.18 as=99.18 pd=706 ps=706    $ two halves of 75 x the diode, 3.7 mA at low VSG, long L for supply rejection
-XM2s2 TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=675 l=0.5 nf=75 ad=99.18 as=99.18 pd=706 ps=706
-XM2sd IB_INV IB_INV VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16    $ M2s/75 for 50 uA, 9 um fingers as M2s
-XRg2s IB_INV G2S VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm into the gate bypass
-XCG2S VDD G2S VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=4 nf=60 ad=87 as=88.45 pd=625.8 ps=636.4    $ 20 pF, 5 x M2s gate, so the gate follows VDD
+XM2s TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=100 ad=132 as=132 pd=940 ps=940    $ two halves of 96 x the diode, 4.5 mA at 0.18 V of Vdsat, long L for supply rejection
+XM2s2 TOP G2S VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=100 ad=132 as=132 pd=940 ps=940
+XM2sd IB_INV IB_INV VDD VDD sky130_fd_pr__pfet_01v8 w=18.75 l=0.5 nf=2 ad=2.72 as=5.44 pd=19.33 ps=38.66    $ M2s/96 for 50 uA, fingers as wide as M2s
+XRg2s IB_INV G2S VSS sky130_fd_pr__res_high_po w=1.41 l=21.5    $ 5 kohm into the gate bypass, short so that G2S settles within 1 us
+XCG2S VDD G2S VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=4 nf=12 ad=87 as=104 pd=620 ps=744    $ 20 pF, 50 x the gate-drain overlap of M2s, so the gate follows VDD
 XCP1 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CP, 17 pF each
 XCP2 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
 XCP3 VSS TOP VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
@@ -50,12 +51,12 @@ XCPm TOP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100    $ 20 pF MIM above the MOS
 
 * M3 transconductor from Y
 XCc3 Y G3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF, about 10 x M3 gate
-XM3 OUT G3 VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3    $ gm3 R1 near 2 gm2 Rs, 2.8 mA: more gain, M1 noise mostly cancelled
-XM3d IB_M3 IB_M3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ M3/150 for 20 uA
+XM3 OUT G3 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.16 nf=30 ad=23.2 as=24.8 pd=168 ps=179.2    $ 2.8 mA, gm3 R1 about 1.1 gm2 Rs; L = 0.16 trims the drain conductance that carries VDD ripple to OUT
+XM3d IB_M3 IB_M3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.067 l=0.16 nf=1 ad=0.31 as=0.31 pd=2.7 ps=2.7    $ M3/150 for 20 uA
 XR3b IB_M3 G3 VSS sky130_fd_pr__res_high_po w=1.41 l=86    $ 20 kohm, VDD-referenced bias
 
 * output load, no DC
-XRL OUT LN VSS sky130_fd_pr__res_high_po w=5.73 l=2.25    $ 200 ohm, about 90 ohm with the drains' ro
+XRL OUT LN VSS sky130_fd_pr__res_high_po w=5.73 l=2.0    $ 183 ohm, about 95 ohm with the drains' ro, sized for P1dB at ss
 XCL1 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6    $ CL, lvt so the 0.7 V gate is inverted
 XCL2 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6
 XCL3 VSS LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=525.8 ps=551.6

@@ -19,7 +19,7 @@ VDD vdd 0 {vdd}
 IDAC vdd idac {idac}
 IINV inv 0 50u
 IM3 m3 0 20u
-ICAS vdd cas 10u
+ICAS vdd cas 40u
 IBUF vdd buf 50u
 
 * device under test and its load
