@@ -35,7 +35,14 @@ AOUT [DC4 DC3 DC2 DC1 DC0 DDONE DAZ DTEST DLATCH] [CODE4_L CODE3_L CODE2_L CODE1
 .model arona_dac_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 .model arona_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/arona_sar_cosim.vvp"] delay=100p
 
-* estimated wire loads
+* wires between the blocks
+XWIRES VSS VREP VEXT OUT IB_INV IB_M3 IB_CAS IB_BUF IB_DAC IB_REP IB_CMP ITEST IDAC_CORE IDAC_REP arona_wires
+.ends
+
+* ARONA estimated wire loads between the blocks
+* The RF benches place this subcircuit too, so every bench loads the block
+* pins alike.
+.subckt arona_wires VSS VREP VEXT OUT IB_INV IB_M3 IB_CAS IB_BUF IB_DAC IB_REP IB_CMP ITEST IDAC_CORE IDAC_REP
 Cw_vrep VREP VSS 20f    $ estimated wire load
 Cw_vext VEXT VSS 20f    $ estimated wire load
 Cw_out OUT VSS 30f    $ estimated wire load, core to buffer

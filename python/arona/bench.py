@@ -54,6 +54,9 @@ def top_level(folder):
     return path
 
 
+TOP = ROOT / "spice" / "arona_top.spice"
+WIRES = "XWIRES 0 vrep vext out ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest idac_core idac_rep arona_wires"
+
 PORTS = """* ports: 50 ohm, DC block, pad
 RS1 src1 p1 50
 CB1 p1 pad 1n
@@ -145,6 +148,9 @@ XBUF {supply} 0 out rfout ib_buf arona_buffer
 * bias loads that the RF path leaves open
 XLREP {supply} 0 idac_rep ib_rep itest 0 rext vrep vext arona_replica
 XLCMP {supply} 0 vrep vext 0 0 ib_cmp cmp arona_comparator
+* wires between the blocks, as in the top level
+.include "{TOP}"
+{WIRES}
 """
 
 
