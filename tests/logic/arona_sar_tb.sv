@@ -30,6 +30,8 @@ module arona_sar_tb;
     int  latch_rises;
     int  activity;
     int  gated_edges;
+    int  first_code;
+    int  decisions;
     real az_fall_time;
     real test_rise_time;
 
@@ -48,8 +50,11 @@ module arona_sar_tb;
 
     // Track the trial sequence
     always @(posedge az) begin
-        if (en && first_az_edge < 0)
+        if (en && first_az_edge < 0) begin
             first_az_edge = edge_count;
+            if (code !== 5'b10000)
+                fail($sformatf("first trial began at code %0d, expected 16", code));
+        end
     end
 
     always @(negedge az) az_fall_time = $realtime;
@@ -106,16 +111,33 @@ module arona_sar_tb;
                            when, code, cal_done, az, test, latch));
     endtask
 
-    // Raise en away from the clock edges and clear the run records
-    task automatic raise_enable(input real offset_ns);
-        @(posedge clk);
-        #(offset_ns);
+    // Clear the run records as en rises
+    task automatic clear_records();
         edge_count     = 0;
         first_az_edge  = -1;
         test_rises     = 0;
         latch_rises    = 0;
         az_fall_time   = -1.0e9;
         test_rise_time = -1.0e9;
+    endtask
+
+    // Raise en away from the clock edges and clear the run records
+    task automatic raise_enable(input real offset_ns);
+        @(posedge clk);
+        #(offset_ns);
+        clear_records();
+        en = 1'b1;
+    endtask
+
+    // Pulse en low away from the clock edges and check the reset while it is low
+    task automatic pulse_enable(input real offset_ns, input real width_ns, input string when);
+        @(posedge clk);
+        #(offset_ns);
+        en = 1'b0;
+        #1;
+        check_reset(when);
+        #(width_ns - 1.0);
+        clear_records();
         en = 1'b1;
     endtask
 
@@ -129,7 +151,7 @@ module arona_sar_tb;
     endtask
 
     // Check a finished calibration and the hold after it
-    task automatic check_calibration();
+    task automatic check_calibration(input string run);
         int activity_at_done;
         int gated_at_done;
         logic [4:0] final_code;
@@ -160,14 +182,26 @@ module arona_sar_tb;
         if (code !== final_code || cal_done !== 1'b1)
             fail($sformatf("code %0d cal_done %b after the hold, expected %0d and 1", code, cal_done, final_code));
 
-        $display("target %0d: code %0d, cal_done after %0d cycles", target, code, done_edge);
+        $display("target %0d, %s: code %0d, cal_done after %0d cycles", target, run, code, done_edge);
     endtask
 
-    // Run one full calibration and check it
-    task automatic calibrate(input real offset_ns);
+    // Wait a bounded time for a trial to begin
+    task automatic wait_for_trial(input int trial);
         int cycles;
 
-        raise_enable(offset_ns);
+        cycles = 0;
+        while (latch_rises < trial && cycles < TIMEOUT_CYCLES) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        if (latch_rises < trial)
+            fail($sformatf("trial %0d did not begin within %0d cycles", trial, TIMEOUT_CYCLES));
+    endtask
+
+    // Wait for cal_done and check the calibration
+    task automatic finish_calibration(input string run);
+        int cycles;
 
         cycles = 0;
         while (cal_done !== 1'b1 && cycles < TIMEOUT_CYCLES) begin
@@ -178,7 +212,43 @@ module arona_sar_tb;
         if (cal_done !== 1'b1)
             fail($sformatf("cal_done did not rise within %0d cycles", TIMEOUT_CYCLES));
         else
-            check_calibration();
+            check_calibration(run);
+    endtask
+
+    // Run one full calibration and check it
+    task automatic calibrate(input real offset_ns, input string run);
+        raise_enable(offset_ns);
+        finish_calibration(run);
+    endtask
+
+    // Give the en pulses after cal_done, each edge at least 10 ns from a clock edge
+    // The first two stay inside one clock phase, high and then low.
+    function automatic real pulse_offset_ns(input int index);
+        case (index % 6)
+            0:       return 10.0;
+            1:       return 60.0;
+            2:       return 20.0;
+            3:       return 70.0;
+            4:       return 35.0;
+            default: return 85.0;
+        endcase
+    endfunction
+
+    function automatic real pulse_width_ns(input int index);
+        case (index % 6)
+            0:       return 5.0;
+            1:       return 20.0;
+            2:       return 1000.0;
+            3:       return 115.0;
+            4:       return 340.0;
+            default: return 45.0;
+        endcase
+    endfunction
+
+    // Check that a rerun ended on the first run's code
+    task automatic check_same_code(input string when);
+        if (code !== 5'(first_code))
+            fail($sformatf("%s: code %0d, the first run ended on %0d", when, code, first_code));
     endtask
 
     initial begin
@@ -205,8 +275,30 @@ module arona_sar_tb;
             repeat (2) @(posedge clk);
 
             // Recalibrate in full
-            calibrate(10.0 + (29 * t) % 80);
+            calibrate(10.0 + (29 * t) % 80, "first run");
+            first_code = code;
             drop_enable("en dropped after cal_done");
+
+            // Drop en in the middle of a search, then rerun it
+            // The drop lands in one of the four phases of the trial that
+            // follows the given number of decisions.
+            decisions = 1 + t % 4;
+            raise_enable(10.0 + (37 * t) % 80);
+            wait_for_trial(decisions);
+            repeat ((t / 4) % 4) @(posedge clk);
+            if (cal_done !== 1'b0)
+                fail("the search ended before en fell");
+            drop_enable($sformatf("en dropped after decision %0d", decisions));
+            repeat (2) @(posedge clk);
+            calibrate(10.0 + (43 * t) % 80, $sformatf("rerun after en fell after decision %0d", decisions));
+            check_same_code("rerun after en fell in the search");
+
+            // Pulse en low after cal_done, then rerun
+            pulse_enable(pulse_offset_ns(t), pulse_width_ns(t),
+                         $sformatf("en pulsed low for %0.0f ns after cal_done", pulse_width_ns(t)));
+            finish_calibration($sformatf("rerun after a %0.0f ns en pulse", pulse_width_ns(t)));
+            check_same_code("rerun after en pulsed low");
+            drop_enable("en dropped after the rerun");
         end
 
         $display("failures = %0d", failures);
