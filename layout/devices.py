@@ -1,0 +1,322 @@
+# SKY130 drawing functions for the ARONA layouts
+
+import math
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "poly_res": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "boundary": (235, 4),
+}
+LABEL_PURPOSE = 5
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# Cut between a metal and the one above: (layer, size, space, enclosure in the box).
+# The enclosure covers the larger of the two metals' rules on every side.
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.06),
+    "m1": ("via1", 0.15, 0.17, 0.085),
+    "m2": ("via2", 0.20, 0.20, 0.085),
+    "m3": ("via3", 0.20, 0.20, 0.09),
+}
+
+GRID = 0.005
+
+# MOS finger row
+SD_END = 0.31       # end strip: 0.06 diffusion overlap, 0.17 contact, 0.08 to poly
+SD_INNER = 0.33     # shared strip between two gates
+LICON = 0.17
+ENDCAP = 0.13
+BAR_GAP = 0.16      # diffusion to the poly gate bar, so its contacts clear p+ diffusion by 0.235
+BAR = 0.33          # poly gate bar height
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(x0, y0, x1, y1):
+    return db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def grown(area, margin):
+    return db.DBox(area.left - margin, area.bottom - margin, area.right + margin, area.top + margin)
+
+
+class Pen:
+    """Draws boxes into a cell through a placement (rotation, mirror, offset)."""
+
+    def __init__(self, cell, x=0.0, y=0.0, rotation=0, mirror=False):
+        self.cell = cell
+        self.layout = cell.layout()
+        self.trans = db.DCplxTrans(1.0, rotation, mirror, db.DVector(snap(x), snap(y)))
+
+    def at(self, x, y, rotation=0, mirror=False):
+        return Pen(self.cell, x, y, rotation, mirror)
+
+    def layer(self, name):
+        number, purpose = LAYERS[name]
+        return self.layout.layer(number, purpose)
+
+    def rect(self, name, x0, y0, x1, y1):
+        placed = box(x0, y0, x1, y1).transformed(self.trans)
+        self.cell.shapes(self.layer(name)).insert(placed)
+        return placed
+
+    def place(self, area):
+        return area.transformed(self.trans)
+
+
+def cut_row(length, size, space, margin):
+    """Number of cuts and offset of the first one, centred along a length."""
+    count = max(0, int(math.floor((length - 2 * margin + space) / (size + space) + 1e-9)))
+    used = count * size + (count - 1) * space if count else 0.0
+    return count, snap((length - used) / 2)
+
+
+def cuts(pen, name, x0, y0, x1, y1, size, space, margin_x, margin_y=None):
+    """Fill a box with an array of square cuts, centred, at least the margins from its edges."""
+    margin_y = margin_x if margin_y is None else margin_y
+    nx, ox = cut_row(x1 - x0, size, space, margin_x)
+    ny, oy = cut_row(y1 - y0, size, space, margin_y)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for {name} in ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    for i in range(nx):
+        for j in range(ny):
+            left = snap(x0 + ox + i * (size + space))
+            bottom = snap(y0 + oy + j * (size + space))
+            pen.rect(name, left, bottom, left + size, bottom + size)
+    return nx * ny
+
+
+def via_stack(pen, x0, y0, x1, y1, bottom, top):
+    """Metal on every level from bottom to top over one box, with cut arrays between them."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for level in levels:
+        pen.rect(level, x0, y0, x1, y1)
+    for level in levels[:-1]:
+        name, size, space, margin = CUTS[level]
+        cuts(pen, name, x0, y0, x1, y1, size, space, margin)
+    return pen.place(box(x0, y0, x1, y1))
+
+
+def strip_vias(pen, strip, y0, y1):
+    """Via 1 cuts up a finger row's metal 1 strip between two heights, with metal 2 over them."""
+    cuts(pen, "via1", strip.left, y0, strip.right, y1, 0.15, 0.17, 0.055, 0.085)
+    return pen.rect("m2", strip.left - 0.03, y0, strip.right + 0.03, y1)
+
+
+def pad(pen, x, y, bottom="m1", top="m2", size=0.4):
+    """A square via stack centred on a point."""
+    return via_stack(pen, x - size / 2, y - size / 2, x + size / 2, y + size / 2, bottom, top)
+
+
+class Row:
+    """Where a finger row put its diffusion, its source and drain strips and its gate bars."""
+
+    def __init__(self, diff, strips, gates, extent):
+        self.diff = diff
+        self.strips = strips
+        self.gates = gates
+        self.extent = extent
+
+
+def row_width(w, l, nf):
+    """Diffusion length of a row from mos_row."""
+    return 2 * SD_END + nf * l + (nf - 1) * SD_INNER
+
+
+def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False):
+    """Fingers of width w and length l with shared diffusion, from the pen's origin (diffusion corner).
+
+    Strip i (0 to nf) is a source or drain with contacts, local interconnect and a metal 1
+    strip 0.26 um wide. The gate fingers join in a poly bar above, below or on both sides,
+    contacted up to metal 1.
+    """
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    width = row_width(w, l, nf)
+    diff = pen.rect("diff", 0, 0, width, w)
+
+    # gate fingers and bars
+    fingers = [SD_END + i * (l + SD_INNER) for i in range(nf)]
+    bottom = -(BAR_GAP + BAR) if gate in ("bottom", "both") else -ENDCAP
+    top = w + BAR_GAP + BAR if gate in ("top", "both") else w + ENDCAP
+    for left in fingers:
+        pen.rect("poly", left, bottom, left + l, top)
+    gates = {}
+    bar_left = min(fingers[0] - 0.09, width / 2 - 0.3)
+    bar_right = max(fingers[-1] + l + 0.09, width / 2 + 0.3)
+    for side in ("bottom", "top"):
+        if gate not in (side, "both"):
+            continue
+        base = w + BAR_GAP if side == "top" else -(BAR_GAP + BAR)
+        pen.rect("poly", bar_left, base, bar_right, base + BAR)
+        count, offset = cut_row(bar_right - bar_left, LICON, 0.17, 0.08)
+        first = bar_left + offset
+        last = first + count * LICON + (count - 1) * 0.17
+        for i in range(count):
+            left = snap(first + i * 0.34)
+            pen.rect("licon", left, base + 0.08, left + LICON, base + 0.08 + LICON)
+        pen.rect("npc", first - 0.1, base - 0.02, last + 0.1, base + BAR + 0.02)
+        left, right = min(first - 0.08, bar_left), max(last + 0.08, bar_right)
+        pen.rect("li", left, base + 0.08, right, base + 0.08 + LICON)
+        cuts(pen, "mcon", left, base + 0.08, right, base + 0.08 + LICON, 0.17, 0.19, 0.06, 0.0)
+        gates[side] = pen.rect("m1", left, base + 0.05, right, base + 0.28)
+
+    # source and drain strips
+    centres = [0.145] + [SD_END + i * (l + SD_INNER) - SD_INNER / 2 for i in range(1, nf)] + [width - 0.145]
+    strips = []
+    licons, licon_first = cut_row(w, LICON, 0.17, 0.1)
+    licon_last = licon_first + licons * LICON + (licons - 1) * 0.17
+    mcons, mcon_first = cut_row(w, 0.17, 0.19, 0.1)
+    mcon_last = mcon_first + mcons * 0.17 + (mcons - 1) * 0.19
+    for centre in centres:
+        for i in range(licons):
+            bottom_cut = snap(licon_first + i * 0.34)
+            pen.rect("licon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + LICON)
+        pen.rect("li", centre - 0.085, min(licon_first - 0.08, mcon_first), centre + 0.085,
+                 max(licon_last + 0.08, mcon_last))
+        for i in range(mcons):
+            bottom_cut = snap(mcon_first + i * 0.36)
+            pen.rect("mcon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + 0.17)
+        strips.append(pen.rect("m1", centre - 0.13, mcon_first - 0.06, centre + 0.13, mcon_last + 0.06))
+
+    # implants and well
+    pen.rect(implant, -0.125, -0.125, width + 0.125, w + 0.125)
+    if vt == "lvt":
+        pen.rect("lvtn", fingers[0] - 0.18, -0.18, fingers[-1] + l + 0.18, w + 0.18)
+    elif vt == "hvt":
+        pen.rect("hvtp", fingers[0] - 0.18, -0.18, fingers[-1] + l + 0.18, w + 0.18)
+    if well:
+        pen.rect("nwell", -0.18, -0.18, width + 0.18, w + 0.18)
+    extent = pen.place(box(min(bar_left, -0.125), bottom - 0.02, max(bar_right, width + 0.125), top + 0.02))
+    return Row(diff, strips, gates, extent)
+
+
+def diode(pen, strip, gate):
+    """Metal 1 from the top of a source or drain strip to the gate bar above it."""
+    left = max(strip.left, gate.left)
+    right = min(strip.right, gate.right)
+    if right - left < 0.14:
+        left, right = strip.left, strip.right
+        pen.rect("m1", min(left, gate.left), gate.bottom, max(right, gate.right), gate.top)
+    return pen.rect("m1", left, strip.top - 0.1, right, gate.bottom + 0.1)
+
+
+def junctions(w, nf, sources_even=True):
+    """ad, as, pd and ps in um^2 and um for a row from mos_row, with sources on the even strips or the odd ones.
+
+    Each strip counts its whole perimeter, 2 (strip + w), as the project's netlists do.
+    """
+    widths = [SD_END] + [SD_INNER] * (nf - 1) + [SD_END]
+    sources = widths[0::2]
+    drains = widths[1::2]
+    if not sources_even:
+        sources, drains = drains, sources
+
+    def area(strips):
+        return sum(strip * w for strip in strips)
+
+    def perimeter(strips):
+        return sum(2 * (strip + w) for strip in strips)
+
+    return {"ad": area(drains), "as": area(sources), "pd": perimeter(drains), "ps": perimeter(sources)}
+
+
+def frame(pen, layer, x0, y0, x1, y1, width, grow=0.0):
+    """Four sides of a rectangular ring of a given width, grown on both edges."""
+    for left, bottom, right, top in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                                     (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]:
+        pen.rect(layer, left - grow, bottom - grow, right + grow, top + grow)
+
+
+def tap_ring(pen, x0, y0, x1, y1, kind="p", width=0.17, metal=True):
+    """A rectangular tap ring whose outer edge is the box, with contacts, local interconnect and metal 1."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    outer = db.DBox(x0, y0, x1, y1)
+    inner = db.DBox(x0 + width, y0 + width, x1 - width, y1 - width)
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+    for side in sides:
+        pen.rect("tap", *side)
+        pen.rect("li", *side)
+    for left, bottom, right, top in sides[:2]:
+        cuts(pen, "licon", left, bottom, right, top, LICON, 0.17, 0.13, 0.0)
+        if metal:
+            cuts(pen, "mcon", left, bottom, right, top, 0.17, 0.19, 0.13, 0.0)
+    for left, bottom, right, top in sides[2:]:
+        cuts(pen, "licon", left, bottom + 0.17, right, top - 0.17, LICON, 0.17, 0.0, 0.0)
+        if metal:
+            cuts(pen, "mcon", left, bottom + 0.19, right, top - 0.19, 0.17, 0.19, 0.0, 0.0)
+    frame(pen, implant, x0, y0, x1, y1, width, 0.125)
+    if metal:
+        frame(pen, "m1", x0, y0, x1, y1, width, 0.03)
+    return pen.place(outer), pen.place(inner)
+
+
+def deep_nwell(pen, x0, y0, x1, y1, holes, ring=0.2):
+    """Deep n-well over a box, n-well over all of it but the p-well holes, and an n-tap ring.
+
+    The holes must lie at least 1.03 um inside the deep n-well. The n-tap ring sits ring um
+    inside the deep n-well's edge and carries the well's supply on metal 1.
+    """
+    pen.rect("dnwell", x0, y0, x1, y1)
+    well = db.Region(pen.place(grown(db.DBox(x0, y0, x1, y1), 0.4)).to_itype(pen.layout.dbu))
+    for hole in holes:
+        well -= db.Region(pen.place(hole).to_itype(pen.layout.dbu))
+    pen.cell.shapes(pen.layer("nwell")).insert(well)
+    return tap_ring(pen, x0 + ring, y0 + ring, x1 - ring, y1 - ring, kind="n")
+
+
+def res_bar(pen, w, l):
+    """A res_high_po bar of body w by l from the pen's origin (body's lower left, along y), with its heads.
+
+    Returns the metal 1 boxes of the two heads, the one at the origin first.
+    """
+    head = 2.0
+    pen.rect("poly", 0, -head - 0.08, w, l + head + 0.08)
+    pen.rect("poly_res", 0, 0, w, l)
+    pen.rect("psdm", -0.11, -head - 0.19, w + 0.11, l + head + 0.19)
+    pen.rect("npc", -0.095, -head - 0.175, w + 0.095, l + head + 0.175)
+    pen.rect("rpm", -0.2, -head - 0.28, w + 0.2, l + head + 0.28)
+    slots = 1 if w < 1.2 else 1 + int((w - 0.7) / 0.71 + 1e-9)
+    inset = 0.255 if slots > 1 else (w - 0.19) / 2
+    pitch = (w - 2 * inset - 0.19) / (slots - 1) if slots > 1 else 0.0
+    heads = []
+    for base in (-head, l):
+        for i in range(slots):
+            left = snap(inset + i * pitch)
+            pen.rect("licon", left, base, left + 0.19, base + head)
+        lower, upper = base - 0.08, base + head + 0.08
+        pen.rect("li", 0, lower, w, upper)
+        cuts(pen, "mcon", 0, lower, w, upper, 0.17, 0.19, 0.08, 0.1)
+        heads.append(pen.rect("m1", 0.05, lower + 0.025, w - 0.05, upper - 0.03))
+    return heads
+
+
+def res_value(w, l):
+    """The kit's res_high_po at the typical corner, in ohm: two heads and the body."""
+    return 345.8312 / (w - 0.001 + 0.1558) + 317.3885 * (l + 0.247) / (w - 0.001)
+
+
+def mim(pen, w, l, pitch=1.0):
+    """A cap_mim_m3_1 of w by l from the pen's origin: metal 3 bottom plate, capm, via 3 and a metal 4 top plate.
+
+    Returns (top plate on metal 4, bottom plate on metal 3).
+    """
+    pen.rect("capm", 0, 0, w, l)
+    bottom = pen.rect("m3", -0.2, -0.2, w + 0.2, l + 0.2)
+    top = pen.rect("m4", 0.2, 0.2, w - 0.2, l - 0.2)
+    cuts(pen, "via3", 0.3, 0.3, w - 0.3, l - 0.3, 0.2, pitch - 0.2, 0.0)
+    return top, bottom
+
+
+def label(pen, metal, x, y, text):
+    """A port name on a metal's label purpose, at a point that lies on that metal."""
+    number = LAYERS[metal][0]
+    point = pen.trans * db.DPoint(x, y)
+    pen.cell.shapes(pen.layout.layer(number, LABEL_PURPOSE)).insert(db.DText(text, point.x, point.y))
