@@ -9,7 +9,7 @@ BLOCKS    := core buffer replica bias dac comparator sar_cosim
 
 .PHONY: all cosim logic typical test blocks clean
 
-all: cosim
+all: cosim layout
 
 # Trim search image for d_cosim
 # Keep the path in lower case because ngspice lowers the case of sim_args.
@@ -24,13 +24,19 @@ logic:
 	$(PYTHON) tests/logic/run.py $(BUILD)/logic
 
 # Whole circuit at the typical corner, with its figures
-typical: cosim
+typical: cosim layout
 	signoff sim signoff/arona.toml whole --corner tt
 
-# Measurement tests, then the whole sign-off
-test: cosim
+# Measurement tests, then the whole sign-off of every configuration
+# Every configuration runs even when one fails, and the target fails after the last.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+test: cosim layout
 	$(PYTHON) -m pytest -v tests
-	signoff run signoff/arona.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # Block benches at tt, each in its own folder
 blocks: cosim
@@ -40,6 +46,46 @@ blocks: cosim
 		(cd $(BUILD)/blocks/$$block && ngspice -b $(CURDIR)/benches/blocks/$$block.sp > run.log 2>&1) || exit 1; \
 		grep -E '^[a-z_0-9@().]+ += ' $(BUILD)/blocks/$$block/run.log || true; \
 	done
+
+# Drawn blocks, each from its own layout script
+PYTHON_EXE ?= python3
+LAYOUTS    := $(BUILD)/gds/arona_buffer.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/arona_buffer.gds: layout/arona_buffer.py layout/devices.py
+	$(PYTHON_EXE) layout/arona_buffer.py $@
+
+# Layout snapshot for the documents
+layout-png: doc/buffer_layout.png
+
+doc/buffer_layout.png: $(BUILD)/gds/arona_buffer.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+# Studies outside CI, each into its own folder
+STUDY_JOBS       ?= 2
+MISMATCH_SAMPLES ?= 20
+MISMATCH_CORNERS ?= ss_hot,ff_hot
+CROSSINGS        := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh
+LOCKED_CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+.PHONY: crossings noise-shares mismatch
+
+# Every RF bench and the whole circuit at the crossing corners
+crossings: cosim layout
+	signoff sim benches/crossings.toml sparams noise compression supply whole --corner $(CROSSINGS) -j $(STUDY_JOBS) --out $(BUILD)/crossings
+
+# Noise shares by device group at the locked corners
+# Device names do not survive extraction, so these run on the schematic.
+noise-shares: cosim layout
+	signoff sim benches/crossings.toml noise_shares --schematic --corner $(LOCKED_CORNERS) -j $(STUDY_JOBS) --out $(BUILD)/noise-shares
+
+# Trim mismatch samples at the hot corners, then their spread
+mismatch: cosim layout
+	signoff sim signoff/arona.toml trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j $(STUDY_JOBS) --out $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch_summary.py $(BUILD)/mismatch
 
 clean:
 	rm -rf $(BUILD)
