@@ -49,7 +49,7 @@ blocks: cosim
 
 # Drawn blocks, each from its own layout script
 PYTHON_EXE ?= python3
-LAYOUTS    := $(BUILD)/gds/arona_buffer.gds
+LAYOUTS    := $(BUILD)/gds/arona_buffer.gds $(BUILD)/gds/arona_core.gds
 
 .PHONY: layout layout-png
 
@@ -58,10 +58,16 @@ layout: $(LAYOUTS)
 $(BUILD)/gds/arona_buffer.gds: layout/arona_buffer.py layout/devices.py
 	$(PYTHON_EXE) layout/arona_buffer.py $@
 
+$(BUILD)/gds/arona_core.gds: layout/arona_core.py layout/devices.py
+	$(PYTHON_EXE) layout/arona_core.py $@
+
 # Layout snapshot for the documents
-layout-png: doc/buffer_layout.png
+layout-png: doc/buffer_layout.png doc/core_layout.png
 
 doc/buffer_layout.png: $(BUILD)/gds/arona_buffer.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+doc/core_layout.png: $(BUILD)/gds/arona_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # Studies outside CI, each into its own folder

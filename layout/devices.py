@@ -33,6 +33,8 @@ LICON = 0.17
 ENDCAP = 0.13
 BAR_GAP = 0.16      # diffusion to the poly gate bar, so its contacts clear p+ diffusion by 0.235
 BAR = 0.33          # poly gate bar height
+SIDE_TAP = 0.34     # diffusion to a body tap stripe
+TAP_WIDTH = 0.41    # body tap stripe, 0.12 um round its contacts
 
 
 def snap(value):
@@ -130,12 +132,16 @@ def row_width(w, l, nf):
     return 2 * SD_END + nf * l + (nf - 1) * SD_INNER
 
 
-def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False):
+def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="", short=None):
     """Fingers of width w and length l with shared diffusion, from the pen's origin (diffusion corner).
 
     Strip i (0 to nf) is a source or drain with contacts, local interconnect and a metal 1
     strip 0.26 um wide. The gate fingers join in a poly bar above, below or on both sides,
-    contacted up to metal 1.
+    contacted up to metal 1. A dummy finger ("first", "last" or "both") stays off the bar: its
+    poly ends in a contacted pad on the other side, tied by local interconnect to the strips on
+    either side of it, so that its gate, source and drain are one net. short = (first, y0, y1) keeps the
+    metal 1 of strips first, first + 2, ... to a band between two heights, so that a drain couples less
+    to its gates and neighbours; local interconnect still runs the whole finger.
     """
     implant = "nsdm" if kind == "nfet" else "psdm"
     width = row_width(w, l, nf)
@@ -143,13 +149,20 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False):
 
     # gate fingers and bars
     fingers = [SD_END + i * (l + SD_INNER) for i in range(nf)]
+    dummies = {"": [], "first": [0], "last": [nf - 1], "both": [0, nf - 1]}[dummy]
+    if dummies and gate == "both":
+        raise ValueError("a dummy finger needs a row with its gate bar on one side")
     bottom = -(BAR_GAP + BAR) if gate in ("bottom", "both") else -ENDCAP
     top = w + BAR_GAP + BAR if gate in ("top", "both") else w + ENDCAP
-    for left in fingers:
-        pen.rect("poly", left, bottom, left + l, top)
+    for index, left in enumerate(fingers):
+        if index in dummies:
+            dummy_finger(pen, left, l, w, index, nf, gate)
+        else:
+            pen.rect("poly", left, bottom, left + l, top)
+    active = [left for index, left in enumerate(fingers) if index not in dummies]
     gates = {}
-    bar_left = min(fingers[0] - 0.09, width / 2 - 0.3)
-    bar_right = max(fingers[-1] + l + 0.09, width / 2 + 0.3)
+    bar_left = min(active[0] - 0.09, width / 2 - 0.3)
+    bar_right = max(active[-1] + l + 0.09, width / 2 + 0.3)
     for side in ("bottom", "top"):
         if gate not in (side, "both"):
             continue
@@ -174,16 +187,18 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False):
     licon_last = licon_first + licons * LICON + (licons - 1) * 0.17
     mcons, mcon_first = cut_row(w, 0.17, 0.19, 0.1)
     mcon_last = mcon_first + mcons * 0.17 + (mcons - 1) * 0.19
-    for centre in centres:
+    for index, centre in enumerate(centres):
         for i in range(licons):
             bottom_cut = snap(licon_first + i * 0.34)
             pen.rect("licon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + LICON)
         pen.rect("li", centre - 0.085, min(licon_first - 0.08, mcon_first), centre + 0.085,
                  max(licon_last + 0.08, mcon_last))
-        for i in range(mcons):
-            bottom_cut = snap(mcon_first + i * 0.36)
+        placed = [snap(mcon_first + i * 0.36) for i in range(mcons)]
+        if short and index >= short[0] and (index - short[0]) % 2 == 0:
+            placed = [cut for cut in placed if cut >= short[1] - 1e-6 and cut + 0.17 <= short[2] + 1e-6]
+        for bottom_cut in placed:
             pen.rect("mcon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + 0.17)
-        strips.append(pen.rect("m1", centre - 0.13, mcon_first - 0.06, centre + 0.13, mcon_last + 0.06))
+        strips.append(pen.rect("m1", centre - 0.13, placed[0] - 0.06, centre + 0.13, placed[-1] + 0.23))
 
     # implants and well
     pen.rect(implant, -0.125, -0.125, width + 0.125, w + 0.125)
@@ -195,6 +210,27 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False):
         pen.rect("nwell", -0.18, -0.18, width + 0.18, w + 0.18)
     extent = pen.place(box(min(bar_left, -0.125), bottom - 0.02, max(bar_right, width + 0.125), top + 0.02))
     return Row(diff, strips, gates, extent)
+
+
+def dummy_finger(pen, left, l, w, index, nf, gate):
+    """A finger whose poly ends in a contacted pad on the side away from the gate bar, tied by local
+    interconnect to the two strips beside it."""
+    far_top = gate == "bottom"
+    base = w + BAR_GAP if far_top else -(BAR_GAP + BAR)
+    centre = left + l / 2
+    pen.rect("poly", left, -ENDCAP if far_top else base, left + l, base + BAR if far_top else w + ENDCAP)
+    pen.rect("poly", centre - 0.165, base, centre + 0.165, base + BAR)
+    pen.rect("licon", centre - 0.085, base + 0.08, centre + 0.085, base + 0.08 + LICON)
+    pen.rect("npc", centre - 0.185, base - 0.02, centre + 0.185, base + BAR + 0.02)
+    west = 0.145 if index == 0 else left - SD_INNER / 2
+    east = left + l + (SD_END - 0.145 if index == nf - 1 else SD_INNER / 2)
+    sides = [west, east]
+    pen.rect("li", sides[0] - 0.085, base, sides[1] + 0.085, base + BAR)
+    for centre_x in sides:
+        if far_top:
+            pen.rect("li", centre_x - 0.085, w - 0.3, centre_x + 0.085, base + 0.04)
+        else:
+            pen.rect("li", centre_x - 0.085, base + BAR - 0.04, centre_x + 0.085, 0.3)
 
 
 def diode(pen, strip, gate):
@@ -258,6 +294,12 @@ def tap_ring(pen, x0, y0, x1, y1, kind="p", width=0.17, metal=True):
     return pen.place(outer), pen.place(inner)
 
 
+def well_ring(pen, x0, y0, x1, y1):
+    """An n-tap ring whose outer edge is the box, in an n-well that covers it all and encloses the taps by 0.18 um."""
+    pen.rect("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    return tap_ring(pen, x0, y0, x1, y1, kind="n")
+
+
 def deep_nwell(pen, x0, y0, x1, y1, holes, ring=0.2):
     """Deep n-well over a box, n-well over all of it but the p-well holes, and an n-tap ring.
 
@@ -298,6 +340,30 @@ def res_bar(pen, w, l):
     return heads
 
 
+def res_series(pen, x, y, w, l, count, pitch, horizontal=False, first_join=1):
+    """count res_high_po bars of w by l, pitch apart, joined head to head in metal 1.
+
+    Vertical bars stand side by side to the east of (x, y), their bodies starting at y. Horizontal
+    bars run east from x and stack downwards, the first with its top edge at y. The first two bars
+    join at their far heads (first_join 1: top or east) or their near ones (0). Returns the heads
+    of every bar and the two free ones, the first bar's and then the last bar's.
+    """
+    heads = []
+    for index in range(count):
+        if horizontal:
+            heads.append(res_bar(pen.at(x, y - index * pitch, rotation=270), w, l))
+        else:
+            heads.append(res_bar(pen.at(x + index * pitch, y), w, l))
+    flat = Pen(pen.cell)
+    for index in range(count - 1):
+        side = first_join if index % 2 == 0 else 1 - first_join
+        one, other = heads[index][side], heads[index + 1][side]
+        flat.rect("m1", min(one.left, other.left), min(one.bottom, other.bottom),
+                  max(one.right, other.right), max(one.top, other.top))
+    last = heads[-1][1 - first_join if count % 2 == 0 else first_join]
+    return heads, heads[0][1 - first_join], last
+
+
 def res_value(w, l):
     """The kit's res_high_po at the typical corner, in ohm: two heads and the body."""
     return 345.8312 / (w - 0.001 + 0.1558) + 317.3885 * (l + 0.247) / (w - 0.001)
@@ -313,6 +379,67 @@ def mim(pen, w, l, pitch=1.0):
     top = pen.rect("m4", 0.2, 0.2, w - 0.2, l - 0.2)
     cuts(pen, "via3", 0.3, 0.3, w - 0.3, l - 0.3, 0.2, pitch - 0.2, 0.0)
     return top, bottom
+
+
+def tap_stripe(pen, x0, y0, x1, y1, kind="p"):
+    """A body tap stripe with a row of contacts along its longer side, local interconnect and a metal 1
+    strip 0.26 um wide."""
+    pen.rect("tap", x0, y0, x1, y1)
+    pen.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    along_y = y1 - y0 >= x1 - x0
+    start, end = (y0, y1) if along_y else (x0, x1)
+    centre = (x0 + x1) / 2 if along_y else (y0 + y1) / 2
+
+    def bar(low, high, half):
+        return (centre - half, low, centre + half, high) if along_y else (low, centre - half, high, centre + half)
+
+    count, first = cut_row(end - start, LICON, 0.17, 0.12)
+    for i in range(count):
+        low = snap(start + first + i * 0.34)
+        pen.rect("licon", *bar(low, low + LICON, 0.085))
+    pen.rect("li", *bar(start + first - 0.08, end - first + 0.08, 0.085))
+    count, first = cut_row(end - start, 0.17, 0.19, 0.12)
+    for i in range(count):
+        low = snap(start + first + i * 0.36)
+        pen.rect("mcon", *bar(low, low + 0.17, 0.085))
+    return pen.rect("m1", *bar(start + first - 0.06, end - first + 0.06, 0.13))
+
+
+def mos_cap(pen, w, l, nf, kind="nfet", vt="", segments=1, end_taps=False):
+    """A MOS capacitor: fingers with gate bars above and below, in segments with body tap stripes
+    between them (and at both ends with end_taps), so that no diffusion lies more than half a
+    segment from a tap. Every source, drain and tap strip is tied by via 1 to one metal 2 plate.
+
+    Returns the segments' rows, the plate, and the joined top and bottom gate bars.
+    """
+    per = nf // segments
+    width = row_width(w, l, per)
+    gap = 2 * SIDE_TAP + TAP_WIDTH
+    tap_kind = "p" if kind == "nfet" else "n"
+    flat = Pen(pen.cell)
+    origin = pen.trans.disp
+    x, y = origin.x, origin.y
+    rows, strips = [], []
+    starts = [x + i * (width + gap) for i in range(segments)]
+    for start in starts:
+        row = mos_row(pen.at(start, y), w, l, per, kind, vt, gate="both")
+        rows.append(row)
+        strips += row.strips
+    columns = [start + width + SIDE_TAP for start in starts[:-1]]
+    if end_taps:
+        columns = [x - SIDE_TAP - TAP_WIDTH] + columns + [starts[-1] + width + SIDE_TAP]
+    for column in columns:
+        strips.append(tap_stripe(flat, column, y, column + TAP_WIDTH, w + y, tap_kind))
+    for strip in strips:
+        cuts(flat, "via1", strip.left, strip.bottom, strip.right, strip.top, 0.15, 0.5, 0.055, 0.085)
+    left = min(strip.left for strip in strips) - 0.03
+    right = max(strip.right for strip in strips) + 0.03
+    plate = flat.rect("m2", left, rows[0].strips[0].bottom, right, rows[0].strips[0].top)
+    gates = {}
+    for side in ("bottom", "top"):
+        first, last = rows[0].gates[side], rows[-1].gates[side]
+        gates[side] = flat.rect("m1", first.left, first.bottom, last.right, first.top)
+    return rows, plate, gates
 
 
 def label(pen, metal, x, y, text):
