@@ -19,7 +19,8 @@ GROUPS = {
     "m2n": ["xcore.xm2n"],
     "m2p": ["xcore.xm2p"],
     "m3": ["xcore.xm3"],
-    "sink": ["xcore.xms", "xcore.xrs1", "xcore.xrs2", "xcore.xmsd", "xcore.xrsd", "xcore.xrgs"],
+    "sink": ["xcore.xms", "xcore.xrs1", "xcore.xrs2", "xcore.xmsd", "xcore.xrsd", "xcore.xrgs1", "xcore.xrgs2", "xcore.xrgs3",
+             "xcore.xrgs4"],
     "r1": ["xcore.xr1"],
 }
 TOLERANCE = 0.03

@@ -26,8 +26,8 @@ M2p in triode at 10 mV of input
    (A + 1) v_X exceeded V_G + |Vt| - V_OUT, about 0.1 V, so input P1dB was
    -21 dBm at tt. The M2p gate is now returned through 20 kohm to the
    degeneration node of the sink diode (about 0.2 V, quiet and VSS-referred),
-   and M2s was widened so that TOP still has headroom. P1dB rose to -17.9 dBm
-   at tt (hand run of ``/tmp`` corner scripts, schematic, ideal bias currents).
+   and M2s was widened so that TOP still has headroom. The current gate level
+   of M2p is described under "Headroom at 1.62 V" below.
 
 Drain resistance of the short-channel inverter
    ``nfet_01v8_lvt`` and ``pfet_01v8`` at L = 0.15 um load OUT with about
@@ -52,9 +52,9 @@ Supply ripple through M2s
    M2s at L = 0.15 um had an output conductance of several mS, so VDD ripple
    reached TOP and M2p carried it into OUT (-6.8 dB at ss_hot). M2s is now
    1350 um at L = 0.5 um in two halves (the kit has no model bin above about
-   1000 um in one device), and its gate bypass to VDD is 20 pF. Supply gain is
-   -12.2 dB or better at the four corners with ideal bias (hand run) and
-   -14.2 dB at tt in ``signoff sim signoff/arona.toml supply --corner tt``.
+   1000 um in one device), and its gate bypass to VDD is 20 pF. Supply gain
+   was then -14.2 dB at tt in ``signoff sim signoff/arona.toml supply --corner
+   tt`` (schematic, first landing).
 
 Bench DC block that never settled
    With 1 uF DC blocks the port node charged with a 1.4 us time constant, so
@@ -71,6 +71,107 @@ Replica test-step chord
    trim bench at tt (``signoff run signoff/arona.toml``, schematic). The REXT
    branch of the test mirror is now 3% wider (10.3 uA), so the comparison sits
    at the chord that matches 50 ohm of small-signal input resistance.
+
+Gain and headroom at ff_hot
+   At ff, 1.62 V and 85 C with low resistors the first landing gave the lowest
+   S21 of any case, 12.3 dB at 1.6 GHz, with NF 4.60 dB
+   (``signoff sim signoff/arona.toml sparams noise --corner ff_hot``, schematic,
+   first landing). The drains of M2n, M2p and M3 at L = 0.15 um loaded OUT with
+   13.6 mS, and the stack of M2s, M2p and the self-biased M2n left M2p 0.1 V and
+   M2s 0.2 V above Vdsat. Each attempt below was run with
+   ``signoff sim signoff/arona.toml BENCH --corner CORNERS`` on the schematic
+   with the change applied to ``spice/arona_core.spice``.
+
+   1. M2n and M2p at L = 0.2 um and W = 240 um, G2N held above OUT by a
+      resistor from TOP, half the sink-diode drop on the M2p gate, M3 at
+      200 um and 29% more current in M2p. The drain conductance fell and the
+      gain rose, but input P1dB fell to -21.4 dBm at ss_hot (``compression``),
+      because OUT and the buffer reach the same swing at a lower input power.
+   2. As 1, with M3 back at 150 um, the M2p gate on VSS so that TOP sits lower,
+      a stronger level shift (35 kohm) and M2s of two 900 um halves. S21 was
+      14.4 dB at ff_hot and S11 -8.4 dB (``sparams``), but P1dB was -21.9 dBm
+      at ss_hot, too close to the limit.
+   3. As 2, with a PMOS cascode on M3 to cut the drain conductance that carries
+      VDD ripple to OUT. Supply gain improved to -14.2 dB at ss_hot
+      (``supply``), but NF rose to 5.29 dB there (``noise``), because the
+      cascode squeezed M3 and its source node slowed the M3 path, so the
+      cascode was dropped.
+   4. As 2, with M3 at L = 0.16 um and RL of 160 ohm: S21 13.8 dB, NF 4.54 dB,
+      P1dB -20.8 dBm and supply gain -11.5 dB at the worst corners of the five
+      (all six sign-off benches at every locked corner).
+   5. As 4, with RL of 183 ohm: S21 14.2 dB, NF 4.52 dB and P1dB -21.5 dBm at
+      ss_cold. RL of 167 ohm gave S21 13.9 dB, NF 4.53 dB and P1dB -20.9 dBm
+      at the worst of ss_hot, ss_cold and ff_hot. RL stays at 183 ohm, because
+      extraction takes about 0.5 dB of gain at 900 MHz (which eases P1dB) and
+      adds about 0.3 dB of NF at 1.6 GHz, which leaves NF the row with the
+      least margin.
+
+   The core now has M2n and M2p at L = 0.2 um, a 25 kohm resistor from TOP
+   into G2N that holds OUT about 0.2 V below the VGS of M2n, the M2p gate on
+   VSS, and M3 at L = 0.16 um. NF misses the stretch row of 4.5 dB by 0.03 dB
+   at ss_hot on the schematic. M2n's own noise is the largest share there
+   (see "Noise shares"), and a larger gm2 needs more current through M2s,
+   which has no headroom left at 1.62 V.
+
+Start-up into the real loads
+   With the real blocks as loads, IB_CAS took 2.6 to 2.9 us to settle at ss
+   and 1.62 V (``startup``, schematic). The cascode-gate stack of 10 uA had to
+   charge 8 pF of gate capacitors (CG1, CGC) behind the 46 kohm RFIN level
+   resistor, and its PMOS source in the bias block had only 0.16 V of
+   headroom. The stack now runs at 40 uA from eight bias units, with Rb of
+   11.5 kohm, CGC of 2 pF and 20 kohm gate filters. PMOS units four times as
+   wide would restore the source's headroom, but their drain junctions couple
+   VDD into the pin, and exploratory .ac runs showed the supply gain rising at
+   the fast corners, so the units keep their size. The M2s gate bypass
+   (20 pF) settled in 1.3 to 2.0 us behind 20 kohm, so its resistor is now
+   5 kohm. Start-up is 0.80 us at ss_hot and 0.17 to 0.70 us elsewhere,
+   first start and restart (``startup``, schematic core).
+
+Layout
+~~~~~~
+
+Both drawn blocks come from ``make layout``: ``layout/arona_core.py`` and
+``layout/arona_buffer.py`` place the devices that the few drawing functions
+of ``layout/devices.py`` draw. The failures below were found by
+``signoff run signoff/arona_core.toml`` and ``signoff/arona_buffer.toml``
+while drawing.
+
+DRC of the first drawings
+   Resistor bars 1.0 um apart left 0.6 um between their rpm layers (rpm.2,
+   0.84 um), so bars are now 1.3 um apart. Gate bars of neighbouring rows had
+   npc 0.26 um apart (npc.2), the li strip of a 4 um finger did not cover its
+   mcon column (ct.4), tap-ring corner contacts sat 0.10 um from the tap end
+   (licon.7), and via fields of crossing straps overlapped. Gaps under
+   0.38 um between neighbouring p+ rings are now filled with p+ implant
+   (psdm.1).
+
+Latch-up taps
+   Magic's LU.2 and LU.3 found diffusion more than 15 um from a tap in the
+   50 um capacitor fingers, the M1 row, Mb1 and M2s. The capacitors are drawn
+   in segments of six fingers with tap stripes between them, a p+ stripe runs
+   between the Ms and M1 rows, and n-tap stripes sit on both sides of M2sd
+   and east of the second M2s half.
+
+Crossing wires in LVS
+   GC on metal 2 crossed the VDD riser of R1 and the G1B wire, and LVS found
+   the three nets merged. GC now crosses G1B on metal 3 and VDD on metal 4.
+
+Sink matching
+   Ms first used 6 um fingers against the single 3 um finger of Msd, which
+   rules out unit matching. Ms now has 40 fingers of 3 um in two halves round
+   Msd, with tied dummies at both ends.
+
+Wiring capacitance over budget
+   The plan gave OUT 60 fF of wiring and 10 fF of gate-to-OUT coupling, and
+   RFOUT 60 fF. The extracted core has 119.5 fF on OUT (43 fF to VSS, 38 fF to
+   TOP, 25 fF to VDD) and 12.2 fF from the gates of M2n, M2p and M3, and the
+   buffer has 131 fF on RFOUT. Most of it is Magic's coupling between the
+   interleaved source and drain strips inside M2n, M2p, M3, the follower and
+   its sink, which scales with the devices' width, not with the wiring.
+   Stopping the drain metal 1 at the OUT band took OUT from 159 fF to 119.5 fF.
+   These budgets are missed and stand as drawn. The largest extraction cost to
+   S21 is the bottom-plate parasitic of the coupling MIMs (about 40 fF on each
+   of G2N, G2P and G3), which reaches RFIN through the 5 pF couplers.
 
 Bias and DAC
 ~~~~~~~~~~~~
@@ -185,51 +286,233 @@ Control-block comparisons
    In a ``.control`` block, ``let a = b > c`` is read as output redirection and
    writes a file. Decks use ``gt`` and ``lt``.
 
+Decks run by hand
+   A deck that signoff wrote, run by hand with ``ngspice -b``, misses the
+   ``.spiceinit`` that signoff puts beside it (``set ngbehavior=hsa`` and
+   ``set ng_nomodcheck``). Without it ngspice picks model bins by total width
+   and stopped at ss, -40 C and low R with "Pclm is not positive" in the
+   bias block. Copy signoff's ``.spiceinit`` into the folder first.
+
 Compression bench over its CPU budget
    The first compression bench ran 18 periods of 900 MHz at a 5 ps step for
    each of its 12 powers and took 262 s of CPU at tt, over its 4-minute budget.
    It now runs 14 periods at an 8 ps step and takes 110 s, with P1dB moving
    from -18.36 to -18.37 dBm at tt.
 
-CPU time of each bench
-----------------------
+Crossings
+---------
 
-Measured once with ``/usr/bin/time signoff sim signoff/arona.toml BENCH --corner tt``
-on this machine (user plus system seconds of the whole command, schematic
-netlists). Each command bench includes its own calibration run, which takes
-about 40 s of it.
+The RF benches and the whole bench were run once at the crossings of the
+specification's ranges with ``make crossings`` (``benches/crossings.toml``),
+on the extracted core and buffer with the other blocks as schematics. Every
+locked row is met there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Crossing
+     - S21 min
+     - S11 max
+     - NF max
+     - P1dB
+     - VDD gain
+     - Code
+     - Rin
+     - Whole gain
+   * - ss, 1.62 V, -40 C, R low
+     - 15.20 dB
+     - -8.81 dB
+     - 3.17 dB
+     - -19.92 dBm
+     - -12.45 dB
+     - 9
+     - 49.6 ohm
+     - 17.05 dB
+   * - ss, 1.62 V, 85 C, R low
+     - 13.62 dB
+     - -8.39 dB
+     - 4.67 dB
+     - -19.08 dBm
+     - -12.13 dB
+     - 26
+     - 49.1 ohm
+     - 15.57 dB
+   * - ff, 1.98 V, -40 C, R high
+     - 15.51 dB
+     - -8.60 dB
+     - 3.08 dB
+     - -19.61 dBm
+     - -10.31 dB
+     - 7
+     - 49.3 ohm
+     - 17.77 dB
+
+The supply gain at ff, -40 C and high R has the thinnest margin of the set,
+0.3 dB. There the drains of M3 and M2p, which carry VDD ripple into OUT, see
+the highest load resistance, and the fast devices have the highest drain
+conductance.
+
+Mismatch
+--------
+
+The trim bench's 20 fixed-seed samples ran once at each hot corner with
+``make mismatch``, on the extracted core and buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rin min
+     - Rin max
+     - Rin mean
+     - Rin sigma
+     - Codes
+     - Code mean
+   * - ss_hot
+     - 45.5 ohm
+     - 50.4 ohm
+     - 48.4 ohm
+     - 1.45 ohm
+     - 22 to 31
+     - 25.8
+   * - ff_hot
+     - 46.3 ohm
+     - 51.6 ohm
+     - 49.9 ohm
+     - 1.47 ohm
+     - 21 to 29
+     - 24.0
+
+Every sample stays inside 42.5 to 57.5 ohm. One sample at ss_hot ends on
+code 31 with the lowest Rin of the set (45.5 ohm): its replica reads high
+against its own core, and the search spends the top of the range on that
+mismatch. The mean at ss_hot sits 3% below 50 ohm, because the replica does
+not see the inverter's Miller loading of RFIN, which lowers Rin at 200 MHz.
+
+Noise shares
+------------
+
+``make noise-shares`` runs ``benches/noise_shares.py`` on the schematic at
+every locked corner, because device names do not survive extraction. Each
+entry is a group's share of F - 1 at 0.2, 0.9 and 1.6 GHz, referred to the
+290 K source. The sink groups Ms with its resistors and its bias devices, and
+the rest holds the buffer, RL, the bias filters and the wires. The groups add
+up to F - 1 from inoise within 0.0001%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - M1
+     - .016 .021 .037
+     - .058 .066 .089
+     - .017 .024 .040
+     - .002 .004 .011
+     - .007 .012 .026
+   * - M2n
+     - .317 .366 .481
+     - .401 .489 .686
+     - .226 .270 .370
+     - .226 .250 .309
+     - .468 .524 .660
+   * - M2p
+     - .073 .086 .114
+     - .095 .118 .167
+     - .054 .065 .090
+     - .050 .057 .072
+     - .108 .126 .160
+   * - M3
+     - .053 .061 .081
+     - .065 .080 .112
+     - .037 .044 .061
+     - .043 .047 .058
+     - .082 .092 .117
+   * - sink
+     - .282 .283 .291
+     - .290 .293 .301
+     - .197 .198 .205
+     - .242 .242 .247
+     - .362 .362 .368
+   * - R1
+     - .208 .206 .205
+     - .249 .246 .244
+     - .154 .152 .150
+     - .169 .167 .167
+     - .260 .258 .258
+   * - rest
+     - .078 .064 .101
+     - .080 .083 .145
+     - .047 .044 .074
+     - .080 .050 .069
+     - .144 .106 .153
+   * - NF
+     - 3.07 3.20 3.64 dB
+     - 3.50 3.76 4.38 dB
+     - 2.38 2.55 2.99 dB
+     - 2.58 2.59 2.87 dB
+     - 3.86 3.94 4.38 dB
+
+M1's channel noise, which would be the largest share of a plain common-gate
+input, stays at 0.002 to 0.09, so the cancellation holds at every corner. Its
+share grows with frequency because the M3 path lags the M2 path. M2n is the
+largest share, and it rises at 1.6 GHz as the input pole and the pole at Y
+take signal gain away before OUT while M2n's own noise reaches OUT directly.
+
+CPU time of each bench
+----------------------
+
+Measured once with ``/usr/bin/time signoff sim signoff/arona.toml BENCH --corner tt``
+(the trim bench with ``--samples 2``) and ``/usr/bin/time signoff run
+signoff/CONFIG.toml`` on this machine, as user plus system seconds of the
+whole command, with the core and buffer simulated from their extracted
+layouts (DR13). Each command bench includes its own calibration run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or configuration
      - CPU at tt
      - Runs in a full sign-off
    * - whole
-     - 99 s
-     - 4 corners
+     - 138 s
+     - 5 corners
    * - sparams
-     - 51 s
-     - 4 corners
+     - 117 s
+     - 5 corners
    * - noise
-     - 48 s
-     - 4 corners
+     - 100 s
+     - 5 corners
    * - supply
-     - 44 s
-     - 4 corners
+     - 99 s
+     - 5 corners
    * - compression
-     - 110 s
-     - 4 corners
+     - 223 s
+     - 5 corners
    * - startup
-     - 4 s
-     - 4 corners
+     - 49 s
+     - 5 corners, and 5 more for the planted bias fault
    * - trim
-     - 2026 s for 20 samples, about 100 s a sample
-     - tt
+     - 224 s for 2 samples, about 112 s a sample
+     - 20 samples at tt
    * - logic
-     - 2 s
+     - 1 s
+     - once
+   * - ``signoff/arona_core.toml`` (DRC, LVS, extraction, core_gain at 3
+       corners, the layout fault)
+     - 124 s
+     - once
+   * - ``signoff/arona_buffer.toml``
+     - 8 s
      - once
 
-A full sign-off therefore takes about 3,450 CPU seconds (58 CPU minutes). On
-this machine's 8 cores ``.ci/run`` took 552 s of wall time from a clean clone,
-most of it in the 20 trim samples.
+A full sign-off therefore takes about 6,300 CPU seconds (105 CPU minutes),
+against 58 CPU minutes on the schematics of the first landing. One extracted
+trim sample takes 112 s against about 100 s on the schematic, because the
+core's MOS capacitors are drawn as 50 um fingers and the core extracts to 418
+MOS instances, so the fallback of a finger-merged netlist through
+``extracted =`` was not needed.
