@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (Pen, deep_nwell, diode, label, mim, mos_row, pad, res_bar, row_width,  # noqa: E402
+import devices  # noqa: E402
+from devices import (deep_nwell, diode, label, mim, mos_row, pad, res_bar, row_width,  # noqa: E402
                      strip_vias, tap_ring, via_stack)
 
 OUT = "build/gds/arona_buffer.gds"
@@ -35,18 +36,15 @@ CHANNEL = COUPLING + 2.0   # first metal 2 track between Ccb and the transistors
 
 
 def hline(pen, layer, x0, x1, y, width=BAR_W):
-    return pen.rect(layer, x0, y - width / 2, x1, y + width / 2)
+    return devices.hline(pen, layer, x0, x1, y, width)
 
 
 def vline(pen, layer, x, y0, y1, width=BAR_W):
-    return pen.rect(layer, x - width / 2, y0, x + width / 2, y1)
+    return devices.vline(pen, layer, x, y0, y1, width)
 
 
 def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("arona_buffer")
-    pen = Pen(cell)
+    layout, cell, pen = devices.new_cell("arona_buffer")
 
     # draw Ccb, top plate on IN
     print("draw Ccb")
@@ -263,10 +261,7 @@ def main():
         sys.exit("usage: arona_buffer.py [output GDS]")
     out = sys.argv[1] if len(sys.argv) > 1 else OUT
     layout = build()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    area = layout.top_cell().dbbox()
-    print(f"wrote {out}: {area.width():.2f} x {area.height():.2f} um, {area.width() * area.height():.0f} um^2")
+    devices.write(layout, out)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (SIDE_TAP, TAP_WIDTH, Pen, cuts, diode, grown, label, mim, mos_cap, mos_row,  # noqa: E402
+import devices  # noqa: E402
+from devices import (SIDE_TAP, TAP_WIDTH, cuts, diode, grown, label, mim, mos_cap, mos_row,  # noqa: E402
                      pad, res_bar, res_series, row_width, strip_vias, tap_ring, tap_stripe, via_stack, well_ring)
 
 OUT = "build/gds/arona_core.gds"
@@ -46,11 +47,11 @@ BAR_W = 0.6              # width of the signal wires
 
 
 def hline(pen, layer, x0, x1, y, width=BAR_W):
-    return pen.rect(layer, x0, y - width / 2, x1, y + width / 2)
+    return devices.hline(pen, layer, x0, x1, y, width)
 
 
 def vline(pen, layer, x, y0, y1, width=BAR_W):
-    return pen.rect(layer, x - width / 2, y0, x + width / 2, y1)
+    return devices.vline(pen, layer, x, y0, y1, width)
 
 
 def band(pen, strips, y0, y1, west=None, east=None):
@@ -166,10 +167,7 @@ def decoupling_bank(pen, x, y, vt):
 
 
 def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("arona_core")
-    pen = Pen(cell)
+    layout, cell, pen = devices.new_cell("arona_core")
 
     # draw the coupling MIMs, top plate on RFIN or Y, bottom plate skirt on the inverter side
     print("draw Ccn, Ccp, Cc3, CG1 and CGC")
@@ -587,10 +585,7 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else OUT
     layout, cell, pen = build()
     cell.shapes(pen.layer("boundary")).insert(cell.dbbox())
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    layout.write(out)
-    area = layout.top_cell().dbbox()
-    print(f"wrote {out}: {area.width():.2f} x {area.height():.2f} um, {area.width() * area.height():.0f} um^2")
+    devices.write(layout, out)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 # SKY130 drawing functions for the ARONA layouts
 
 import math
+import os
 
 import klayout.db as db
 
@@ -447,3 +448,29 @@ def label(pen, metal, x, y, text):
     number = LAYERS[metal][0]
     point = pen.trans * db.DPoint(x, y)
     pen.cell.shapes(pen.layout.layer(number, LABEL_PURPOSE)).insert(db.DText(text, point.x, point.y))
+
+
+def hline(pen, layer, x0, x1, y, width):
+    """A horizontal wire of a given width centred on y."""
+    return pen.rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(pen, layer, x, y0, y1, width):
+    """A vertical wire of a given width centred on x."""
+    return pen.rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def new_cell(name):
+    """An empty layout in um with one top cell, and a pen on it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    return layout, cell, Pen(cell)
+
+
+def write(layout, out):
+    """Write the GDS and report the top cell's size."""
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    area = layout.top_cell().dbbox()
+    print(f"wrote {out}: {area.width():.2f} x {area.height():.2f} um, {area.width() * area.height():.0f} um^2")
