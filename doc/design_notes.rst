@@ -101,17 +101,23 @@ Gain and headroom at ff_hot
       (all six sign-off benches at every locked corner).
    5. As 4, with RL of 183 ohm: S21 14.2 dB, NF 4.52 dB and P1dB -21.5 dBm at
       ss_cold. RL of 167 ohm gave S21 13.9 dB, NF 4.53 dB and P1dB -20.9 dBm
-      at the worst of ss_hot, ss_cold and ff_hot. RL stays at 183 ohm, because
-      extraction takes about 0.5 dB of gain at 900 MHz (which eases P1dB) and
-      adds about 0.3 dB of NF at 1.6 GHz, which leaves NF the row with the
-      least margin.
+      at the worst of ss_hot, ss_cold and ff_hot. RL stays at 183 ohm,
+      because extraction takes gain (which eases P1dB) and adds NF, which
+      leaves NF the row with the least margin.
 
    The core now has M2n and M2p at L = 0.2 um, a 25 kohm resistor from TOP
    into G2N that holds OUT about 0.2 V below the VGS of M2n, the M2p gate on
-   VSS, and M3 at L = 0.16 um. NF misses the stretch row of 4.5 dB by 0.03 dB
-   at ss_hot on the schematic. M2n's own noise is the largest share there
-   (see "Noise shares"), and a larger gm2 needs more current through M2s,
-   which has no headroom left at 1.62 V.
+   VSS, and M3 at L = 0.16 um. On the sign-off run of ``.ci/run``, with the
+   core and buffer extracted, the worst figures are S21 13.27 dB (ff_hot),
+   NF 4.79 dB (ss_hot), P1dB -20.55 dBm (ss_cold) and supply gain -10.82 dB
+   (ff_cold), against 12.3 dB and 4.60 dB for S21 and NF on the first
+   landing's schematic. The schematic that matches the drawing gives NF
+   4.38 dB at ss_hot (``make noise-shares``), so extraction adds about
+   0.4 dB, most of it through the bottom-plate parasitics of the coupling
+   MIMs. The NF stretch row of 4.5 dB is met on the schematic and missed by
+   0.29 dB extracted. M2n's own noise is the largest share at ss_hot (see
+   "Noise shares"), and a larger gm2 needs more current through M2s, which
+   has no headroom left at 1.62 V.
 
 Start-up into the real loads
    With the real blocks as loads, IB_CAS took 2.6 to 2.9 us to settle at ss
@@ -124,8 +130,10 @@ Start-up into the real loads
    VDD into the pin, and exploratory .ac runs showed the supply gain rising at
    the fast corners, so the units keep their size. The M2s gate bypass
    (20 pF) settled in 1.3 to 2.0 us behind 20 kohm, so its resistor is now
-   5 kohm. Start-up is 0.80 us at ss_hot and 0.17 to 0.70 us elsewhere,
-   first start and restart (``startup``, schematic core).
+   5 kohm. Start-up, the worse of the first start and the restart after EN
+   is low for 1 us, is 0.87 us at ss_hot and 0.17 to 0.78 us at the other
+   corners (``startup`` in the sign-off run of ``.ci/run``, extracted core
+   and buffer).
 
 Layout
 ~~~~~~
@@ -511,8 +519,9 @@ layouts (DR13). Each command bench includes its own calibration run.
      - once
 
 A full sign-off therefore takes about 6,300 CPU seconds (105 CPU minutes),
-against 58 CPU minutes on the schematics of the first landing. One extracted
-trim sample takes 112 s against about 100 s on the schematic, because the
-core's MOS capacitors are drawn as 50 um fingers and the core extracts to 418
-MOS instances, so the fallback of a finger-merged netlist through
-``extracted =`` was not needed.
+against 58 CPU minutes on the schematics of the first landing, and
+``.ci/run`` took 711 s of wall time on this machine's 8 cores from a clean
+clone with an empty HOME. One extracted trim sample takes 112 s against about
+100 s on the schematic, because the core's MOS capacitors are drawn as 50 um
+fingers and the core extracts to 418 MOS instances, so the fallback of a
+finger-merged netlist through ``extracted =`` was not needed.

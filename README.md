@@ -22,39 +22,52 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The table is the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone on 2026-12-23 (552 s of wall time on 8 cores), at the four locked corners on the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no block is drawn yet). Every figure is taken after the calibration has run on transistors at that corner.
+The table is the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone on 2026-12-23 (711 s of wall time on 8 cores), at the five locked corners. The core and the output buffer are simulated from their extracted layouts (Magic, capacitance only), and the bias, DAC, replica and comparator from their hand-written netlists with junction areas and estimated wire loads. Sign-off labels such a mixed run "schematic", so the Netlist column names the netlist of the core. Every figure is taken after the calibration has run on transistors at that corner.
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
-| S21, 0.1 to 1.6 GHz | at least 11 dB | 13.84 dB | ff_cold | schematic |
-| S11, 0.1 to 1.6 GHz | at most -7 dB | -10.73 dB | ss_hot | schematic |
-| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.57 dB | ss_hot | schematic |
-| input P1dB at 900 MHz | at least -22 dBm | -20.22 dBm | ss_hot | schematic |
-| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.54 dB | ss_hot | schematic |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | ss_cold | schematic |
-| Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.43 | ff_cold | schematic |
-| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 48.7 ohm | ss_cold | schematic |
-| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 45.9 to 52.2 ohm, mean 49.4 ohm | tt | schematic |
-| gain at 900 MHz, whole circuit, typical | at least 11 dB | 16.4 dB | tt | schematic |
-| gain at 900 MHz, whole circuit | at least 11 dB | 14.8 dB | ff_cold | schematic |
-| power after calibration | at most 42 mW | 26.4 mW | tt | schematic |
-| bias start-up from EN | at most 1 us | 0.22 us | ss_cold | schematic |
+| S21, 0.1 to 1.6 GHz | at least 11 dB | 13.27 dB | ff_hot | extracted |
+| S11, 0.1 to 1.6 GHz | at most -7 dB | -8.28 dB | ff_hot | extracted |
+| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.79 dB | ss_hot | extracted |
+| input P1dB at 900 MHz | at least -22 dBm | -20.55 dBm | ss_cold | extracted |
+| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -10.82 dB | ff_cold | extracted |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 17.3 | ff_cold | extracted |
+| Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.51 | ff_cold | extracted |
+| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 48.4 ohm | ss_hot | extracted |
+| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 45.2 to 50.8 ohm, mean 48.8 ohm | tt | extracted |
+| gain at 900 MHz, whole circuit, typical | at least 11 dB | 17.2 dB | tt | extracted |
+| gain at 900 MHz, whole circuit | at least 11 dB | 15.0 dB | ff_hot | extracted |
+| power after calibration | at most 42 mW | 29.1 mW | tt | extracted |
+| bias start-up from EN, first start and restart | at most 1 us | 0.87 us | ss_hot | extracted |
 | search bench, failed checks | 0 | 0 | RTL | Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | Icarus |
 | model against transistors, S21 at 900 MHz | at most 1 dB | not built | | |
 | routed search, violations; setup and hold slack | 0; at least 0 ns | not built | | |
-| stretch: S11 | at most -10 dB | -10.73 dB (met) | ss_hot | schematic |
-| stretch: NF | at most 4.5 dB | 4.57 dB (missed) | ss_hot | schematic |
+| stretch: S11 | at most -10 dB | -8.28 dB (missed) | ff_hot | extracted |
+| stretch: NF | at most 4.5 dB | 4.79 dB (missed) | ss_hot | extracted |
 
-The calibrated codes were 15, 26, 8 and 7 at tt, ss_hot, ss_cold and ff_cold, out of 0 to 31. Before calibration, at the reset code 16, the worst S11 over the band is -11.4, -11.2, -10.8 and -11.3 dB at the same corners (`s11_reset_max_db` of the `sparams` bench).
+The calibrated codes were 15, 26, 8, 7 and 24 at tt, ss_hot, ss_cold, ff_cold and ff_hot, out of 0 to 31. Before calibration, at the reset code 16, the worst S11 over the band is -8.8, -9.1, -8.7, -8.1 and -8.4 dB at the same corners (`s11_reset_max_db` of the `sparams` bench).
+
+The drawn blocks pass on their own in the same run:
+
+| Configuration | DRC (KLayout and Magic) | LVS | Row | Area |
+|---|---|---|---|---|
+| `signoff/arona_core.toml` | 0 errors | match | voltage gain RFIN to OUT at 900 MHz, at least 17.6 dB: 19.1 dB at ff_hot | 75,544 um^2 |
+| `signoff/arona_buffer.toml` | 0 errors | match | gain into 50 ohm, at least -4.15 dB: -3.38 dB at ss_hot | 4,467 um^2 |
+
+Both planted faults are caught: the bias start-up kick driven by the enable complement fails the start-up row, and M2p's well drawn up to the VDD ring fails LVS of the core.
 
 ![S21, S11 and NF at tt](doc/rf_tt.png)
 
 ![Power-up calibration at tt](doc/calibration_tt.png)
 
-Both plots are made by `doc/plots.py` from the sign-off run's output at tt (schematic).
+Both plots are made by `doc/plots.py` from the sign-off run's output at tt (extracted core and buffer). The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The model, the flow for the search, the layouts and extracted benches, and the planted faults are among them.
+![Core layout](doc/core_layout.png)
+
+![Buffer layout](doc/buffer_layout.png)
+
+The crossings, the mismatch runs at ss_hot and ff_hot, the noise shares by device and the CPU time of each bench are recorded in `doc/design_notes.rst`. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints: the model, the flow for the search, the second circuit fault, the logic fault, the datasheet and the differential output.
 
 ## Pins
 
@@ -73,7 +86,7 @@ EN is the only reset of the search, so it must be held low while VDD ramps. Afte
 
 ## Running it
 
-You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, GNU make, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, scikit-rf and pytest (`.ci/run` installs the Python packages). Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
+You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, GNU make, the SKY130 kit under `$PDK_ROOT`, Magic and netgen for the drawn blocks, and Python 3 with numpy, scipy, scikit-rf, pytest and klayout (`.ci/run` installs the Python packages; `doc/plots.py` also needs matplotlib). Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
 
 Run the whole circuit at the typical corner and print its figures (power-up, calibration through d_cosim, Rin at 200 MHz, gain at 900 MHz, power and code):
 
@@ -87,13 +100,14 @@ Run the tests: the measurement tests in pytest, then the whole sign-off at every
 make test
 ```
 
-While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt.
+While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt on the schematics. `make layout` draws the core and buffer into `build/gds/`, and `make crossings`, `make mismatch` and `make noise-shares` run the studies that CI leaves out.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: core, buffer, bias, DAC, replica, comparator, and the top level that wires them |
+| `layout/` | the layout scripts of the core and buffer, their few drawing functions, and the PNG renderer |
 | `rtl/` | the search (`arona_sar.sv`) and its d_cosim wrapper |
 | `benches/` | sign-off benches; `benches/blocks/` holds one bench for each block |
 | `python/arona/` | ngspice runner, ASCII raw reader and RF measurements |
