@@ -1,15 +1,16 @@
 # ARONA build
 
 IVERILOG  ?= iverilog
+OPENVAF   ?= openvaf
 PYTHON    ?= python3
 BUILD     := build
 LOGIC_RTL := rtl/arona_sar.sv
 COSIM_RTL := rtl/arona_sar_cosim.sv $(LOGIC_RTL)
 BLOCKS    := core buffer replica bias dac comparator sar_cosim
 
-.PHONY: all cosim logic typical test blocks clean
+.PHONY: all cosim model logic typical test blocks clean
 
-all: cosim layout
+all: cosim model layout
 
 # Trim search image for d_cosim
 # Keep the path in lower case because ngspice lowers the case of sim_args.
@@ -18,6 +19,13 @@ cosim: $(BUILD)/arona_sar_cosim.vvp
 $(BUILD)/arona_sar_cosim.vvp: $(COSIM_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s arona_sar_cosim -o $@ $(COSIM_RTL)
+
+# Verilog-A model of the calibrated LNA
+model: $(BUILD)/arona_lna.osdi
+
+$(BUILD)/arona_lna.osdi: model/arona_lna.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # Trim search testbench and reset test
 logic:
@@ -31,7 +39,7 @@ typical: cosim layout
 # Every configuration runs even when one fails, and the target fails after the last.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-test: cosim layout
+test: cosim model layout
 	$(PYTHON) -m pytest -v tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -51,7 +59,7 @@ blocks: cosim
 PYTHON_EXE ?= python3
 LAYOUTS    := $(BUILD)/gds/arona_buffer.gds $(BUILD)/gds/arona_core.gds
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png plots
 
 layout: $(LAYOUTS)
 
@@ -70,6 +78,10 @@ doc/buffer_layout.png: $(BUILD)/gds/arona_buffer.gds layout/png.py
 doc/core_layout.png: $(BUILD)/gds/arona_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
+# Datasheet plots from the sign-off run's output
+plots:
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/arona/spec
+
 # Studies outside CI, each into its own folder
 STUDY_JOBS       ?= 2
 MISMATCH_SAMPLES ?= 20
@@ -77,7 +89,7 @@ MISMATCH_CORNERS ?= ss_hot,ff_hot
 CROSSINGS        := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh
 LOCKED_CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
-.PHONY: crossings noise-shares mismatch
+.PHONY: crossings noise-shares mismatch touchstone
 
 # Every RF bench and the whole circuit at the crossing corners
 crossings: cosim layout
@@ -92,6 +104,11 @@ noise-shares: cosim layout
 mismatch: cosim layout
 	signoff sim signoff/arona.toml trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j $(STUDY_JOBS) --out $(BUILD)/mismatch
 	$(PYTHON) benches/mismatch_summary.py $(BUILD)/mismatch
+
+# Model fitted at every corner, swept from 10 MHz to 10 GHz, and its Touchstone files
+touchstone: cosim model layout
+	signoff sim signoff/arona.toml model --corner $(LOCKED_CORNERS) -j $(STUDY_JOBS) --out $(BUILD)/model-fit
+	$(PYTHON) model/records.py $(BUILD)/model-fit/spec/model $(BUILD) doc/model_corners.png
 
 clean:
 	rm -rf $(BUILD)

@@ -307,6 +307,69 @@ Compression bench over its CPU budget
    It now runs 14 periods at an 8 ps step and takes 110 s, with P1dB moving
    from -18.36 to -18.37 dBm at tt.
 
+Model
+~~~~~
+
+The model bench (``benches/model.py``) fits ``model/arona_lna.va`` from the
+core and the buffer alone, each fed by ideal current sources. The currents
+come from the bias block and the DAC alone at the calibrated code, with each
+pin held at the level that the core or buffer takes at the design currents.
+The Y-parameters of the two blocks are cascaded, and the noise of the core is
+taken at source resistances of 50 and 100 ohm with the buffer's input
+capacitance on OUT. The failures below were met in its first runs at tt
+(``signoff sim signoff/arona.toml model --corner tt``).
+
+Bias currents with the wrong sign
+   The first fit missed Y21 by 100%. ngspice gives a source's current from its
+   positive node through the source, so the currents read from the pin
+   sources came out negated, and the ideal sources then pulled the core and
+   buffer off. Sinks now take the negated current and sources the current as
+   read, and a current of the wrong sense stops the bench.
+
+Y21 of an inverting two-port
+   The gain fit assumed Y21 = -gm / (1 + jf/fp). A current drawn into the
+   output port as the input rises is a positive Y21 for an inverting stage,
+   and the core's Y21 is +166 mS at 100 MHz. The fit now takes +gm, and the
+   Verilog-A output draws gm V into RFOUT.
+
+Noise plot names after .ac
+   ``setplot noise1`` failed in the port bench because ngspice numbers plots
+   across analyses, so the first noise spectrum after two .ac runs is not
+   noise1. Every deck now uses ``setplot previous`` right after ``noise``,
+   which selects the spectrum ahead of the integrated plot.
+
+Input conductance rising with frequency
+   A plain gin and cin missed S11 by up to 1.0 dB and NF by -0.58 dB at
+   1.6 GHz, although S21 at 900 MHz was within 0.04 dB. The input conductance
+   of the cascade rises from 19.3 to 25.9 mS over the band, because the gate
+   resistance and the Miller gain's phase put a loss in series with the input
+   capacitance. The model now has a series resistance rcin (about 25 ohm at
+   tt), and its noise voltage sits behind the input admittance, at the
+   sensing gates, as M2's noise does. The NF errors fell to 0.14 dB at most.
+
+Rollett K of a unilateral model
+   ``model/records.py`` first printed K and abs(Delta) of the model and
+   stopped on an infinite K. The model has S12 = 0 by construction, so it is
+   unconditionally stable and neither figure says anything. Both were dropped
+   from the records.
+
+Flow
+~~~~
+
+``flow/run.sh`` takes the search through OpenROAD-flow-scripts with
+``flow/config.mk`` and ``flow/arona_sar.sdc``. The flow itself never failed.
+
+Antenna count from an empty log
+   The first script read the antenna count from the detailed router's antenna
+   report, which is empty when nothing violates. It now reads
+   ``detailedroute__antenna__violating__nets`` from the route metrics, and a
+   missing or non-numeric metric stops the script.
+
+conb_1 spacing
+   Each stage of the flow starts a new OpenROAD session, so a placement
+   padding set once is lost. The padding of conb_1 is loaded before every
+   stage that legalises or inserts antenna diodes.
+
 Crossings
 ---------
 
@@ -507,8 +570,14 @@ layouts (DR13). Each command bench includes its own calibration run.
    * - trim
      - 224 s for 2 samples, about 112 s a sample
      - 20 samples at tt
+   * - model
+     - 106 s
+     - 5 corners, and 5 more for the planted wire-load fault
    * - logic
      - 1 s
+     - once, and once more for the planted logic fault
+   * - flow (``flow/run.sh``, two threads)
+     - 99 s
      - once
    * - ``signoff/arona_core.toml`` (DRC, LVS, extraction, core_gain at 3
        corners, the layout fault)

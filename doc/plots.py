@@ -12,23 +12,36 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 from arona import measure, spice  # noqa: E402
+from compression import CYCLES, POWERS_DBM, TONE  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+NETLIST = "extracted core and buffer"
 
 
-def rf_plot(spec, corner, target):
-    """S21, S11 and NF at one corner, from the sparams and noise benches."""
+def s_parameters(spec, corner):
     folder = spec / "sparams" / corner / "sparams"
     first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
     frequency = spice.vector(first, "frequency").real
     network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
                                spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
-    noise = spice.read_raw(spec / "noise" / corner / "noise" / "noise.raw")[0]
-    noise_frequency = spice.vector(noise, "frequency").real
-    figure = measure.noise_figure(spice.vector(noise, "inoise_spectrum").real)
+    return frequency, measure.db20(network.s[:, 1, 0]), measure.db20(network.s[:, 0, 0])
+
+
+def noise_figure(spec, corner):
+    plot = spice.read_raw(spec / "noise" / corner / "noise" / "noise.raw")[0]
+    return spice.vector(plot, "frequency").real, measure.noise_figure(spice.vector(plot, "inoise_spectrum").real)
+
+
+def rf_plot(spec, corner):
+    """S21, S11 and NF at one corner, from the sparams and noise benches."""
+    frequency, s21, s11 = s_parameters(spec, corner)
+    noise_frequency, figure = noise_figure(spec, corner)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.semilogx(frequency / 1e9, measure.db20(network.s[:, 1, 0]), label="S21")
-    top.semilogx(frequency / 1e9, measure.db20(network.s[:, 0, 0]), label="S11")
+    top.semilogx(frequency / 1e9, s21, label="S21")
+    top.semilogx(frequency / 1e9, s11, label="S11")
     top.axvspan(0.1, 1.6, color="0.92")
     top.axhline(11, color="C0", linestyle=":")
     top.axhline(-7, color="C1", linestyle=":")
@@ -37,19 +50,100 @@ def rf_plot(spec, corner, target):
     top.legend(loc="lower left")
     top.grid(True, which="both", linewidth=0.3)
     bottom.semilogx(noise_frequency / 1e9, figure, color="C2", label="NF")
-    bottom.axhline(5, color="C2", linestyle=":")
-    bottom.set_xlabel("frequency (GHz)")
-    bottom.set_ylabel("NF (dB)")
-    bottom.set_xlim(0.01, 10)
-    bottom.set_ylim(0, 8)
+    noise_axes(bottom, "C2")
     bottom.grid(True, which="both", linewidth=0.3)
-    fig.suptitle(f"ARONA after calibration, {corner}, schematic")
+    fig.suptitle(f"ARONA after calibration, {corner}, {NETLIST}")
     fig.tight_layout()
-    fig.savefig(target, dpi=80)
-    print(f"wrote {target}")
+    return fig
 
 
-def calibration_plot(spec, corner, target):
+def noise_axes(axes, limit_colour):
+    axes.axhline(5, color=limit_colour, linestyle=":")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("NF (dB)")
+    axes.set_xlim(0.01, 10)
+    axes.set_ylim(0, 8)
+
+
+def rf_corners_plot(spec):
+    """S21, S11 and NF at every corner."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for colour, corner in enumerate(CORNERS):
+        frequency, s21, s11 = s_parameters(spec, corner)
+        noise_frequency, figure = noise_figure(spec, corner)
+        top.semilogx(frequency / 1e9, s21, color=f"C{colour}", linewidth=1, label=corner)
+        top.semilogx(frequency / 1e9, s11, color=f"C{colour}", linewidth=1, linestyle="--")
+        bottom.semilogx(noise_frequency / 1e9, figure, color=f"C{colour}", linewidth=1, label=corner)
+
+    for axes in (top, bottom):
+        axes.axvspan(0.1, 1.6, color="0.92")
+        axes.grid(True, which="both", linewidth=0.3)
+    top.axhline(11, color="k", linestyle=":")
+    top.axhline(-7, color="k", linestyle=":")
+    top.text(0.012, 12, "S21 (solid)", fontsize=8)
+    top.text(0.012, -12, "S11 (dashed)", fontsize=8)
+    top.set_ylabel("dB")
+    top.set_ylim(-30, 25)
+    top.legend(loc="lower right", fontsize=8, ncol=2)
+    noise_axes(bottom, "k")
+    bottom.legend(loc="lower right", fontsize=8, ncol=2)
+    fig.suptitle(f"ARONA after calibration, five corners, {NETLIST}")
+    fig.tight_layout()
+    return fig
+
+
+def compression_plot(spec):
+    """Output power and gain at 900 MHz against input power, with each corner's input P1dB."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for colour, corner in enumerate(CORNERS):
+        folder = spec / "compression" / corner / "compression"
+        output = []
+        for index in range(len(POWERS_DBM)):
+            plot = spice.read_raw(folder / f"tone{index}.raw")[0]
+            amplitude = measure.phasor(spice.vector(plot, "time"), spice.vector(plot, "v(p2)"), TONE, CYCLES)
+            output.append(measure.dbm(amplitude))
+        output = np.array(output)
+        gain = output - POWERS_DBM
+        p1db = measure.input_p1db(POWERS_DBM, output)
+        top.plot(POWERS_DBM, output, color=f"C{colour}", marker=".", linewidth=1)
+        top.plot(p1db, p1db + gain[0] - 1, color=f"C{colour}", marker="o", markerfacecolor="none")
+        bottom.plot(POWERS_DBM, gain, color=f"C{colour}", marker=".", linewidth=1, label=f"{corner}, P1dB {p1db:.1f} dBm")
+        bottom.plot(p1db, gain[0] - 1, color=f"C{colour}", marker="o", markerfacecolor="none")
+
+    top.set_ylabel("output power (dBm)")
+    top.grid(True, linewidth=0.3)
+    bottom.set_xlabel("available input power (dBm)")
+    bottom.set_ylabel("gain (dB)")
+    bottom.grid(True, linewidth=0.3)
+    bottom.legend(loc="lower left", fontsize=8)
+    fig.suptitle(f"ARONA compression at {TONE / 1e6:g} MHz, {NETLIST}")
+    fig.tight_layout()
+    return fig
+
+
+def supply_plot(spec):
+    """Gain from VDD to the output port at every corner."""
+    fig, axes = plt.subplots(figsize=(6, 3.5))
+    for colour, corner in enumerate(CORNERS):
+        plot = spice.read_raw(spec / "supply" / corner / "supply" / "supply.raw")[0]
+        frequency = spice.vector(plot, "frequency").real
+        axes.semilogx(frequency / 1e6, measure.db20(spice.vector(plot, "v(p2)")), color=f"C{colour}", linewidth=1,
+                      label=corner)
+
+    axes.axhline(-10, color="k", linestyle=":")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("VDD to output (dB)")
+    axes.set_xlim(10, 200)
+    axes.set_xticks([10, 20, 50, 100, 200], ["10", "20", "50", "100", "200"])
+    axes.set_ylim(-17, -9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=8, ncol=2)
+    fig.suptitle(f"ARONA gain from VDD to the output, {NETLIST}")
+    fig.tight_layout()
+    return fig
+
+
+def calibration_plot(spec, corner):
     """EN, the search and CAL_DONE from the whole-circuit transient."""
     plot = spice.read_raw(spec / "whole" / corner / "tones.raw")[0]
     time = spice.vector(plot, "time") * 1e6
@@ -68,20 +162,33 @@ def calibration_plot(spec, corner, target):
     axes[2].set_ylabel("VREP - VEXT (mV)")
     axes[2].set_xlabel("time (us)")
     axes[2].set_xlim(0, 4.5)
-    fig.suptitle(f"ARONA power-up calibration, {corner}, schematic")
+    fig.suptitle(f"ARONA power-up calibration, {corner}, {NETLIST}")
     fig.tight_layout()
-    fig.savefig(target, dpi=80)
-    print(f"wrote {target}")
+    return fig
 
 
 def main():
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "arona" / "spec")
+    print(f"reading {spec}", flush=True)
+
+    # Draw every plot before writing any, so a bad input leaves the old set whole
     try:
-        rf_plot(spec, "tt", ROOT / "doc" / "rf_tt.png")
-        calibration_plot(spec, "tt", ROOT / "doc" / "calibration_tt.png")
-    except spice.SimulationError as error:
+        figures = {
+            "rf_tt.png": rf_plot(spec, "tt"),
+            "rf_corners.png": rf_corners_plot(spec),
+            "compression.png": compression_plot(spec),
+            "supply.png": supply_plot(spec),
+            "calibration_tt.png": calibration_plot(spec, "tt"),
+        }
+    except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+    for name, fig in figures.items():
+        target = ROOT / "doc" / name
+        fig.savefig(target, dpi=80)
+        plt.close(fig)
+        print(f"wrote {target}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice
+from . import measure, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 VVP = ROOT / "build" / "arona_sar_cosim.vvp"
@@ -154,10 +154,66 @@ XLCMP {supply} 0 vrep vext 0 0 ib_cmp cmp arona_comparator
 """
 
 
-def main(measure):
-    """Run a bench's measure(corner), print its figures, and exit non-zero with one line on failure."""
+def port_bench(corner, device, sweep, osdi=None, pad=True):
+    """The 50 ohm ports around a device at rfin/pad and rfout: two .ac drives, then .noise
+    with the source at 290 K and a noiseless load. Without pad, the ports meet the device's
+    pins directly, with neither DC blocks nor pad."""
+    offset = measure.T0 - 273.15 - corner.temp
+    ports = f"""* ports: 50 ohm at 290 K, DC block, pad
+RS1 src1 p1 50 dtemp={offset:.4g}
+CB1 p1 pad 1n
+CPAD pad 0 150f
+CB2 rfout p2 1n
+RS2 p2 src2 50 noisy=0
+""" if pad else f"""* ports: 50 ohm at 290 K on the pins
+RS1 src1 pad 50 dtemp={offset:.4g}
+RS2 rfout src2 50 noisy=0
+Vp1 pad p1 0
+Vp2 rfout p2 0
+"""
+    load = f"pre_osdi {osdi}\n" if osdi else ""
+    return f"""ARONA port bench
+{corner.includes()}
+VDD vdd 0 {corner.vdd}
+{device}
+{ports}VS1 src1 0 dc 0 ac 1
+VS2 src2 0 dc 0 ac 0
+
+.control
+{load}set num_threads=1
+set filetype=ascii
+ac {sweep}
+write drive1.raw v(p1) v(p2)
+alter VS1 ac = 0
+alter VS2 ac = 1
+ac {sweep}
+write drive2.raw v(p1) v(p2)
+alter VS1 ac = 1
+alter VS2 ac = 0
+noise v(p2) VS1 {sweep}
+setplot previous
+write noise.raw inoise_spectrum
+quit
+.endc
+.end
+"""
+
+
+def port_results(folder):
+    """Frequencies, the two-port network and NF (dB) of a port-bench run."""
+    folder = Path(folder)
+    first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
+    frequency = spice.vector(first, "frequency").real
+    network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
+                               spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
+    noise = spice.read_raw(folder / "noise.raw")[0]
+    return frequency, network, measure.noise_figure(spice.vector(noise, "inoise_spectrum").real)
+
+
+def main(take):
+    """Run a bench's take(corner), print its figures, and exit non-zero with one line on failure."""
     try:
-        figures = measure(Corner())
+        figures = take(Corner())
     except (spice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -41,8 +41,10 @@ The table is the verdict of `signoff run signoff/arona.toml` as `.ci/run` made i
 | bias start-up from EN, first start and restart | at most 1 us | 0.87 us | ss_hot | extracted |
 | search bench, failed checks | 0 | 0 | RTL | Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | Icarus |
-| model against transistors, S21 at 900 MHz | at most 1 dB | not built | | |
-| routed search, violations; setup and hold slack | 0; at least 0 ns | not built | | |
+| model against transistors, S21 at 900 MHz | at most 1 dB | 0.18 dB | ss_hot | model against extracted |
+| routed search, DRC and antenna violations | 0 | 0 | slow and fast | OpenROAD |
+| routed search, setup slack with 5% derate | at least 0 ns | 47.6 ns | slow and fast | OpenROAD |
+| routed search, hold slack with 5% derate | at least 0 ns | 0.19 ns | slow and fast | OpenROAD |
 | stretch: S11 | at most -10 dB | -8.28 dB (missed) | ff_hot | extracted |
 | stretch: NF | at most 4.5 dB | 4.79 dB (missed) | ss_hot | extracted |
 
@@ -55,19 +57,21 @@ The drawn blocks pass on their own in the same run:
 | `signoff/arona_core.toml` | 0 errors | match | voltage gain RFIN to OUT at 900 MHz, at least 17.6 dB: 19.1 dB at ff_hot | 75,544 um^2 |
 | `signoff/arona_buffer.toml` | 0 errors | match | gain into 50 ohm, at least -4.15 dB: -3.38 dB at ss_hot | 4,467 um^2 |
 
-Both planted faults are caught: the bias start-up kick driven by the enable complement fails the start-up row, and M2p's well drawn up to the VDD ring fails LVS of the core.
+The four planted faults are caught: the bias start-up kick driven by the enable complement fails the start-up row, TEST raised on the edge where AZ falls fails the search bench, the wire load on OUT typed in picofarads fails the model row, and M2p's well drawn up to the VDD ring fails LVS of the core.
 
-![S21, S11 and NF at tt](doc/rf_tt.png)
+The user guide, with the results at every corner, the model's parameters and the Touchstone files, is `doc/datasheet.rst`.
+
+![S21, S11 and NF at every corner](doc/rf_corners.png)
 
 ![Power-up calibration at tt](doc/calibration_tt.png)
 
-Both plots are made by `doc/plots.py` from the sign-off run's output at tt (extracted core and buffer). The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
+Both plots are made by `doc/plots.py` from the sign-off run's output (`make plots`, extracted core and buffer); it also writes the compression and supply plots of the datasheet. The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
 
 ![Core layout](doc/core_layout.png)
 
 ![Buffer layout](doc/buffer_layout.png)
 
-The crossings, the mismatch runs at ss_hot and ff_hot, the noise shares by device and the CPU time of each bench are recorded in `doc/design_notes.rst`. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints: the model, the flow for the search, the second circuit fault, the logic fault, the datasheet and the differential output.
+The crossings, the mismatch runs at ss_hot and ff_hot, the noise shares by device and the CPU time of each bench are recorded in `doc/design_notes.rst`. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints: only the differential output for a following mixer.
 
 ## Pins
 
@@ -86,7 +90,7 @@ EN is the only reset of the search, so it must be held low while VDD ramps. Afte
 
 ## Running it
 
-You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, GNU make, the SKY130 kit under `$PDK_ROOT`, Magic and netgen for the drawn blocks, and Python 3 with numpy, scipy, scikit-rf, pytest and klayout (`.ci/run` installs the Python packages; `doc/plots.py` also needs matplotlib). Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
+You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, OpenVAF for the Verilog-A model, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the search's layout, GNU make, the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn blocks, and Python 3 with numpy, scipy, scikit-rf, pytest and klayout (`.ci/run` installs the Python packages; `doc/plots.py` and `model/records.py` also need matplotlib). Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
 
 Run the whole circuit at the typical corner and print its figures (power-up, calibration through d_cosim, Rin at 200 MHz, gain at 900 MHz, power and code):
 
@@ -100,7 +104,7 @@ Run the tests: the measurement tests in pytest, then the whole sign-off at every
 make test
 ```
 
-While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt on the schematics. `make layout` draws the core and buffer into `build/gds/`, and `make crossings`, `make mismatch` and `make noise-shares` run the studies that CI leaves out.
+While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt on the schematics. `make layout` draws the core and buffer into `build/gds/`, `flow/run.sh` takes the search through OpenROAD into `build/flow/`, and `make crossings`, `make mismatch`, `make noise-shares` and `make touchstone` run the studies that CI leaves out. `make touchstone` fits the model at every corner and writes `build/arona_CORNER.s2p`.
 
 ## Layout of the repository
 
@@ -109,8 +113,10 @@ While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one be
 | `spice/` | one subcircuit a file: core, buffer, bias, DAC, replica, comparator, and the top level that wires them |
 | `layout/` | the layout scripts of the core and buffer, their few drawing functions, and the PNG renderer |
 | `rtl/` | the search (`arona_sar.sv`) and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the search, its configuration and SDC |
+| `model/` | the Verilog-A model and the script of its records and Touchstone files |
 | `benches/` | sign-off benches; `benches/blocks/` holds one bench for each block |
-| `python/arona/` | ngspice runner, ASCII raw reader and RF measurements |
+| `python/arona/` | ngspice runner, ASCII raw reader, RF measurements and the model fit |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and the Icarus benches in `tests/logic/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table, design notes and datasheet plots |
+| `doc/` | datasheet, design review table, design notes and plots |
