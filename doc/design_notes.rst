@@ -23,7 +23,7 @@ PMOS threshold higher than planned
 
 M2p in triode at 10 mV of input
    With the M2p gate held at VSS, M2p left saturation once
-   (A + 1) v_X exceeded V_G + |Vt| - V_OUT, about 0.1 V, so input P1dB was
+   (A + 1) v_X exceeded V_G + abs(Vt) - V_OUT, about 0.1 V, so input P1dB was
    -21 dBm at tt. The M2p gate is now returned through 20 kohm to the
    degeneration node of the sink diode (about 0.2 V, quiet and VSS-referred),
    and M2s was widened so that TOP still has headroom. The current gate level
@@ -353,6 +353,18 @@ Rollett K of a unilateral model
    unconditionally stable and neither figure says anything. Both were dropped
    from the records.
 
+Planted faults of the model and the search
+   The circuit fault that must move a model figure is a slip outside the
+   block fit: ``tests/faults/out_wire_load_in_pf.patch`` types the estimated
+   wire load on OUT as 30 pF instead of 30 fF. On a patched copy,
+   ``signoff sim signoff/arona.toml model --corner tt`` gave 22.29 dB of
+   s21_error_db (S21 of the path -4.42 dB against 17.88 dB from the model,
+   whose fit did not move). A slip inside a fitted block, such as a smaller
+   RL, is carried into the model by the fit, so it is left to the RF rows
+   (DR14 in the design review); no such slip was run. The logic fault ``tests/faults/sar_test_with_az.patch`` raises
+   TEST on the edge where AZ falls, and ``tests/logic/run.py`` on a patched
+   copy counted 629 failed checks against none on the clean search.
+
 Flow
 ~~~~
 
@@ -587,10 +599,11 @@ layouts (DR13). Each command bench includes its own calibration run.
      - 8 s
      - once
 
-A full sign-off therefore takes about 6,300 CPU seconds (105 CPU minutes),
-against 58 CPU minutes on the schematics of the first landing, and
-``.ci/run`` took 711 s of wall time on this machine's 8 cores from a clean
-clone with an empty HOME. One extracted trim sample takes 112 s against about
+A full sign-off therefore takes about 7,400 CPU seconds (124 CPU minutes)
+with the model, the flow and their faults, against 58 CPU minutes on the
+schematics of the first landing. ``.ci/run`` took 1,248 s of wall time on
+this machine's 8 cores from a clean clone of the commit that added the model
+and the flow, with an empty HOME, against 711 s before them. One extracted trim sample takes 112 s against about
 100 s on the schematic, because the core's MOS capacitors are drawn as 50 um
 fingers and the core extracts to 418 MOS instances, so the fallback of a
 finger-merged netlist through ``extracted =`` was not needed.

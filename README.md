@@ -22,7 +22,7 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The table is the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone on 2026-12-23 (711 s of wall time on 8 cores), at the five locked corners. The core and the output buffer are simulated from their extracted layouts (Magic, capacitance only), and the bias, DAC, replica and comparator from their hand-written netlists with junction areas and estimated wire loads. Sign-off labels such a mixed run "schematic", so the Netlist column names the netlist of the core. Every figure is taken after the calibration has run on transistors at that corner.
+The table is the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone on 2026-12-23 (1,248 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all three configurations. The core and the output buffer are simulated from their extracted layouts (Magic, capacitance only), and the bias, DAC, replica and comparator from their hand-written netlists with junction areas and estimated wire loads. Sign-off labels such a mixed run "schematic", so the Netlist column names the netlist of the core. Every figure is taken after the calibration has run on transistors at that corner.
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
