@@ -36,17 +36,24 @@ quit
 """
 
 
+def output_powers(folder):
+    """Output power (dBm) of each tone run, in the order of POWERS_DBM."""
+    output = []
+    for index, _ in enumerate(POWERS_DBM):
+        plot = spice.read_raw(folder / f"tone{index}.raw")[0]
+        amplitude = measure.phasor(spice.vector(plot, "time"), spice.vector(plot, "v(p2)"), TONE, CYCLES)
+        output.append(measure.dbm(amplitude))
+    return output
+
+
 def run(corner):
     # available power from a 50 ohm source of EMF amplitude A is A^2 / 400 ohm
     amplitudes = [np.sqrt(400 * 1e-3 * 10 ** (power / 10)) for power in POWERS_DBM]
     code, folder = bench.run_calibrated(corner, "compression", f"900 MHz transients at {len(POWERS_DBM)} powers",
                                         lambda code: deck(corner, code, amplitudes))
-    output = []
-    for index, power in enumerate(POWERS_DBM):
-        plot = spice.read_raw(folder / f"tone{index}.raw")[0]
-        amplitude = measure.phasor(spice.vector(plot, "time"), spice.vector(plot, "v(p2)"), TONE, CYCLES)
-        output.append(measure.dbm(amplitude))
-        print(f"  {power:6.1f} dBm in, {output[-1]:7.2f} dBm out", flush=True)
+    output = output_powers(folder)
+    for power, level in zip(POWERS_DBM, output):
+        print(f"  {power:6.1f} dBm in, {level:7.2f} dBm out", flush=True)
     return {"ip1db_dbm": measure.input_p1db(POWERS_DBM, output), "code": code}
 
 

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from arona import bench, measure, model, spice  # noqa: E402
 
 OSDI = bench.ROOT / "build" / "arona_lna.osdi"
-DC_BLOCK, PAD = 1e-9, 150e-15
 FIT_SWEEP = "lin 16 100meg 1.6g"
 NOISE_SWEEP = "lin 15 200meg 1.6g"
 NOISE_RESISTANCES = (50.0, 100.0)
@@ -141,8 +140,8 @@ write buffer.raw inoise_spectrum""")
 * core source at 290 K through the bench port
 VS1 src1 0 dc 0 ac 1
 RS1 src1 p1 50 dtemp={T0_CELSIUS - corner.temp:.4g}
-CB1 p1 rfin {DC_BLOCK}
-CPAD rfin 0 {PAD}
+CB1 p1 rfin {bench.DC_BLOCK:g}
+CPAD rfin 0 {bench.PAD:g}
 COUT out 0 {buffer_input:.6g}
 
 * buffer from an ideal source, noiseless 50 ohm load
@@ -189,7 +188,7 @@ def block_fit(corner, code):
         densities.append(np.sqrt(core ** 2 + (buffer_noise / gain) ** 2))
 
     parameters = model.fit(frequency, y_core, y_buffer, noise_frequency, list(NOISE_RESISTANCES), densities,
-                           DC_BLOCK, PAD)
+                           bench.DC_BLOCK, bench.PAD)
     return parameters, currents
 
 

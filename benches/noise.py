@@ -20,9 +20,9 @@ VDD vdd 0 {corner.vdd}
 {bench.rf_path(corner, code)}
 * ports: source at 290 K, noiseless load
 RS1 src1 p1 50 dtemp={T0_CELSIUS - corner.temp:.4g}
-CB1 p1 pad 1n
-CPAD pad 0 150f
-CB2 rfout p2 1n
+CB1 p1 pad {bench.DC_BLOCK:g}
+CPAD pad 0 {bench.PAD:g}
+CB2 rfout p2 {bench.DC_BLOCK:g}
 RS2 p2 0 50 noisy=0
 VS1 src1 0 dc 0 ac 1
 

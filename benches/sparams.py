@@ -44,10 +44,7 @@ def match_before_calibration(corner):
 
 def run(corner):
     code, folder = bench.run_calibrated(corner, "sparams", "two-port .ac", lambda code: deck(corner, code))
-    first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
-    frequency = spice.vector(first, "frequency").real
-    network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
-                               spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
+    frequency, network = bench.two_port_results(folder)
     k, delta = measure.rollett(network)
     figures = {
         "s21_min_db": measure.band_worst(frequency, measure.db20(network.s[:, 1, 0]), 0.1e9, 1.6e9, "min")[1],

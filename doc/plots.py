@@ -13,19 +13,15 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
-from arona import measure, spice  # noqa: E402
-from compression import CYCLES, POWERS_DBM, TONE  # noqa: E402
+from arona import bench, measure, spice  # noqa: E402
+from compression import POWERS_DBM, TONE, output_powers  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 NETLIST = "extracted core and buffer"
 
 
 def s_parameters(spec, corner):
-    folder = spec / "sparams" / corner / "sparams"
-    first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
-    frequency = spice.vector(first, "frequency").real
-    network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
-                               spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
+    frequency, network = bench.two_port_results(spec / "sparams" / corner / "sparams")
     return frequency, measure.db20(network.s[:, 1, 0]), measure.db20(network.s[:, 0, 0])
 
 
@@ -96,13 +92,7 @@ def compression_plot(spec):
     """Output power and gain at 900 MHz against input power, with each corner's input P1dB."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for colour, corner in enumerate(CORNERS):
-        folder = spec / "compression" / corner / "compression"
-        output = []
-        for index in range(len(POWERS_DBM)):
-            plot = spice.read_raw(folder / f"tone{index}.raw")[0]
-            amplitude = measure.phasor(spice.vector(plot, "time"), spice.vector(plot, "v(p2)"), TONE, CYCLES)
-            output.append(measure.dbm(amplitude))
-        output = np.array(output)
+        output = np.array(output_powers(spec / "compression" / corner / "compression"))
         gain = output - POWERS_DBM
         p1db = measure.input_p1db(POWERS_DBM, output)
         top.plot(POWERS_DBM, output, color=f"C{colour}", marker=".", linewidth=1)

@@ -55,13 +55,14 @@ def top_level(folder):
 
 
 TOP = ROOT / "spice" / "arona_top.spice"
+DC_BLOCK, PAD = 1e-9, 150e-15
 WIRES = "XWIRES 0 vrep vext out ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest idac_core idac_rep arona_wires"
 
-PORTS = """* ports: 50 ohm, DC block, pad
+PORTS = f"""* ports: 50 ohm, DC block, pad
 RS1 src1 p1 50
-CB1 p1 pad 1n
-CPAD pad 0 150f
-CB2 rfout p2 1n
+CB1 p1 pad {DC_BLOCK:g}
+CPAD pad 0 {PAD:g}
+CB2 rfout p2 {DC_BLOCK:g}
 RS2 p2 src2 50
 """
 
@@ -161,9 +162,9 @@ def port_bench(corner, device, sweep, osdi=None, pad=True):
     offset = measure.T0 - 273.15 - corner.temp
     ports = f"""* ports: 50 ohm at 290 K, DC block, pad
 RS1 src1 p1 50 dtemp={offset:.4g}
-CB1 p1 pad 1n
-CPAD pad 0 150f
-CB2 rfout p2 1n
+CB1 p1 pad {DC_BLOCK:g}
+CPAD pad 0 {PAD:g}
+CB2 rfout p2 {DC_BLOCK:g}
 RS2 p2 src2 50 noisy=0
 """ if pad else f"""* ports: 50 ohm at 290 K on the pins
 RS1 src1 pad 50 dtemp={offset:.4g}
@@ -199,14 +200,20 @@ quit
 """
 
 
-def port_results(folder):
-    """Frequencies, the two-port network and NF (dB) of a port-bench run."""
+def two_port_results(folder):
+    """Frequencies and the two-port network from the drive1.raw and drive2.raw of a run."""
     folder = Path(folder)
     first, second = (spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw"))
     frequency = spice.vector(first, "frequency").real
     network = measure.two_port(frequency, spice.vector(first, "v(p1)"), spice.vector(first, "v(p2)"),
                                spice.vector(second, "v(p1)"), spice.vector(second, "v(p2)"))
-    noise = spice.read_raw(folder / "noise.raw")[0]
+    return frequency, network
+
+
+def port_results(folder):
+    """Frequencies, the two-port network and NF (dB) of a port-bench run."""
+    frequency, network = two_port_results(folder)
+    noise = spice.read_raw(Path(folder) / "noise.raw")[0]
     return frequency, network, measure.noise_figure(spice.vector(noise, "inoise_spectrum").real)
 
 

@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 from scipy import optimize
 
-from .measure import BOLTZMANN, T0
+from .measure import BOLTZMANN, T0, MeasurementError, band
 
 
 class FitError(ValueError):
@@ -83,14 +83,10 @@ def cascade(first, second):
 
 def fit_shunt(frequency, admittance_values, low, high):
     """Conductance and capacitance of G + jwC by least squares over [low, high]."""
-    frequency = np.asarray(frequency, dtype=float)
-    values = _columns(admittance_values)[0]
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if inside.sum() < 2 or values.shape != frequency.shape:
-        raise FitError(f"fewer than two points between {low:g} and {high:g} Hz")
-    omega = 2 * np.pi * frequency[inside]
-    conductance = float(np.mean(values[inside].real))
-    capacitance = float(np.sum(values[inside].imag * omega) / np.sum(omega ** 2))
+    frequency, values = _inside(frequency, admittance_values, low, high, 2)
+    omega = 2 * np.pi * frequency
+    conductance = float(np.mean(values.real))
+    capacitance = float(np.sum(values.imag * omega) / np.sum(omega ** 2))
     if conductance <= 0:
         raise FitError(f"the fitted conductance {conductance:g} S is not positive")
     return conductance, max(capacitance, 0.0)
@@ -121,14 +117,16 @@ def fit_input(frequency, admittance_values, low, high, tolerance=0.1):
 
 
 def _inside(frequency, values, low, high, least):
-    frequency = np.asarray(frequency, dtype=float)
     values = _columns(values)[0]
-    if values.shape != frequency.shape:
+    if values.shape != np.shape(frequency):
         raise FitError("frequencies and values differ in length")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if inside.sum() < least:
+    try:
+        frequency, values = band(frequency, values, low, high)
+    except MeasurementError as error:
+        raise FitError(str(error)) from None
+    if frequency.size < least:
         raise FitError(f"fewer than {least} points between {low:g} and {high:g} Hz")
-    return frequency[inside], values[inside]
+    return frequency, values
 
 
 def _checked(result, shape, values, tolerance, what):
