@@ -280,7 +280,8 @@ of 50 ohm at every corner (``sparams`` bench, ``s11_reset_max_db``).
 
 The worst S11 in the band lies at 1.6 GHz, where the input capacitance
 dominates, so the trim of Rin shows most at the bottom of the band: S11 at
-200 MHz is about -22 dB after calibration at tt.
+200 MHz is -22.0 dB after calibration at tt (``model`` bench, whole RF path
+with the extracted core and buffer).
 
 Noise cancelling
 ----------------
@@ -574,10 +575,11 @@ Crossings and mismatch
 ----------------------
 
 Every RF bench and the whole bench were run once at the crossings of the
-supply, temperature and resistor ranges (``make crossings``). Every row is
+supply, temperature and resistor ranges (``make crossings``), with the core
+and buffer extracted and the other blocks as schematics. Every row is
 met there. The thinnest margin is the gain from VDD to RFOUT at ff, 1.98 V,
 -40 C and high R, -10.31 dB against -10 dB. The trim was run over 20 mismatch
-samples at each hot corner (``make mismatch``): Rin stays between 45.5 and
+samples at each hot corner (``make mismatch``, extracted core and buffer): Rin stays between 45.5 and
 50.4 ohm at ss_hot and between 46.3 and 51.6 ohm at ff_hot. The design notes
 give both tables in full.
 
