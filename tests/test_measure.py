@@ -4,9 +4,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
-from arona.measure import (BOLTZMANN, T0, MeasurementError, band, band_worst, dbm, input_p1db, noise_figure, phasor,
-                           rollett, two_port, worst)
+from arona.measure import (BOLTZMANN, T0, MeasurementError, amplitude_imbalance, band, band_worst, dbm,
+                           differential_dbm, differential_gain, differential_two_port, input_p1db, mixed_mode, n_port,
+                           noise_figure, phase_error, phasor, rollett, two_port, worst, worst_balance)
 from arona.spice import read_raw, run, vector
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -296,3 +298,194 @@ def test_band_worst_takes_the_worst_inside_the_band_only():
     assert band_worst(frequency, values, 2e8, 4e8, "min") == (2e8, 1.0)
     assert band_worst(frequency[::-1], values[::-1], 2e8, 4e8, "max") == (3e8, 7.0)
     assert band_worst(frequency[::-1], values[::-1], 2e8, 4e8, "min") == (2e8, 1.0)
+
+
+# three-port S-parameters from port voltages
+
+def star_three_port():
+    """S of the star in star_three_port.sp: arms of 10, 30 and 75 ohm to a 100 ohm centre, and 5 mS from p1 to p2."""
+    impedance = 100 * np.ones((3, 3)) + np.diag([10.0, 30.0, 75.0])
+    admittance = np.linalg.inv(impedance)
+    admittance[1, 0] += 5e-3
+    return (np.eye(3) - 50 * admittance) @ np.linalg.inv(np.eye(3) + 50 * admittance)
+
+
+def test_three_port_from_ngspice(tmp_path):
+    print(f"running star_three_port.sp in {tmp_path}")
+    run((CASES / "star_three_port.sp").read_text(), tmp_path, "star_three_port")
+    drives = read_raw(tmp_path / "star_three_port.raw")
+    assert len(drives) == 3
+    frequency = np.real(vector(drives[0], "frequency"))
+
+    network = n_port(frequency, [[vector(drive, f"v(p{port})") for port in (1, 2, 3)] for drive in drives])
+    expected = star_three_port()
+    print(f"S21 {network.s[0, 1, 0].real:.6f}, S12 {network.s[0, 0, 1].real:.6f}")
+    assert abs(expected[1, 0] - expected[0, 1]) > 0.05
+    for row in range(3):
+        for column in range(3):
+            np.testing.assert_allclose(network.s[:, row, column], expected[row, column], atol=1e-6,
+                                       err_msg=f"S{row + 1}{column + 1}")
+
+
+def test_n_port_keeps_direction_phase_and_source():
+    s = np.array([[0.2j, 0.05, -0.1],
+                  [3.0 * np.exp(1j), 0.3, 0.02j],
+                  [-0.4, 2.0j, -0.25]])
+    source = 0.5
+    voltages = [[np.full(FREQUENCY.shape, source * ((row == drive) + s[row, drive]) / 2) for row in range(3)]
+                for drive in range(3)]
+    network = n_port(FREQUENCY, voltages, source=source)
+    np.testing.assert_allclose(network.s, np.broadcast_to(s, network.s.shape), atol=1e-12)
+    assert network.z0.shape == (FREQUENCY.size, 3)
+    np.testing.assert_allclose(network.z0, 50)
+
+
+# mixed-mode conversion
+
+GAIN = 4.0 * np.exp(1j * np.radians(100))
+REVERSE = 0.05 * np.exp(1j * np.radians(30))
+INPUT_MATCH = 0.2 * np.exp(-1j * np.radians(40))
+OUTPUT_MATCH = 0.3 * np.exp(-1j * np.radians(20))
+
+
+def balanced_three_port(swap=False):
+    """Input, OUTP, OUTN of an ideal balanced stage: Sds21 = GAIN, Sds12 = REVERSE, Sdd22 = OUTPUT_MATCH."""
+    s = np.zeros((FREQUENCY.size, 3, 3), dtype=complex)
+    s[:, 0, 0] = INPUT_MATCH
+    s[:, 1, 0], s[:, 2, 0] = GAIN / np.sqrt(2), -GAIN / np.sqrt(2)
+    s[:, 0, 1], s[:, 0, 2] = REVERSE / np.sqrt(2), -REVERSE / np.sqrt(2)
+    s[:, 1, 1] = s[:, 2, 2] = OUTPUT_MATCH
+    if swap:
+        s = s[:, [0, 2, 1]][:, :, [0, 2, 1]]
+    return skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="hz"), s=s, z0=50)
+
+
+def test_mixed_mode_of_balanced_stage():
+    modes = mixed_mode(balanced_three_port())
+    np.testing.assert_allclose(modes.z0, np.broadcast_to([50, 100, 25], modes.z0.shape))
+    np.testing.assert_allclose(np.abs(modes.s[:, 1, 0]), abs(GAIN), atol=1e-9)
+    np.testing.assert_allclose(np.angle(modes.s[:, 1, 0], deg=True), 100.0, atol=1e-9)
+    np.testing.assert_allclose(modes.s[:, 2, 0], 0, atol=1e-9, err_msg="common mode from the input")
+    np.testing.assert_allclose(modes.s[:, 2, 1], 0, atol=1e-9, err_msg="common mode from differential")
+
+    network = differential_two_port(balanced_three_port())
+    assert network.nports == 2
+    np.testing.assert_allclose(network.z0, np.broadcast_to([50, 100], network.z0.shape))
+    for row, column, expected in ((0, 0, INPUT_MATCH), (1, 0, GAIN), (0, 1, REVERSE), (1, 1, OUTPUT_MATCH)):
+        np.testing.assert_allclose(network.s[:, row, column], expected, atol=1e-9, err_msg=f"S{row + 1}{column + 1}")
+
+    k, delta = rollett(network)
+    hand_k, hand_delta = textbook_k(INPUT_MATCH, GAIN, REVERSE, OUTPUT_MATCH)
+    print(f"balanced stage: K {k[0]:.4f}, |Delta| {delta[0]:.4f}")
+    np.testing.assert_allclose(k, hand_k, rtol=1e-9)
+    np.testing.assert_allclose(delta, hand_delta, rtol=1e-9)
+    assert k[0] == pytest.approx(2.3431, abs=1e-4)
+    assert delta[0] == pytest.approx(0.2593, abs=1e-4)
+
+
+def test_swapped_outputs_flip_the_differential_sign():
+    straight = differential_two_port(balanced_three_port())
+    swapped = differential_two_port(balanced_three_port(swap=True))
+    np.testing.assert_allclose(swapped.s[:, 1, 0], -GAIN, atol=1e-9)
+    np.testing.assert_allclose(swapped.s[:, 0, 1], -REVERSE, atol=1e-9)
+    np.testing.assert_allclose(swapped.s[:, 0, 0], straight.s[:, 0, 0], atol=1e-12)
+    np.testing.assert_allclose(rollett(swapped), rollett(straight), rtol=1e-9)
+
+
+# differential output figures
+
+def output_phasors(imbalance_db, phase_deg):
+    """OUTP and OUTN over FREQUENCY, with OUTN turning and OUTP set from it."""
+    v_n = 0.2 * np.exp(1j * np.array([0.3, -1.2, 2.9]))
+    v_p = -v_n * 10 ** (imbalance_db / 20) * np.exp(1j * np.radians(phase_deg))
+    return v_p, v_n
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_imbalance_and_phase_error_keep_sign(sign):
+    v_p, v_n = output_phasors(sign * 1.0, sign * 5.0)
+    imbalance, phase = amplitude_imbalance(v_p, v_n), phase_error(v_p, v_n)
+    print(f"imbalance {imbalance[0]:+.6f} dB, phase error {phase[0]:+.6f} degrees")
+    np.testing.assert_allclose(imbalance, sign * 1.0, atol=1e-9)
+    np.testing.assert_allclose(phase, sign * 5.0, atol=1e-9)
+
+
+def test_imbalance_of_double_amplitude_and_phase_wrap():
+    v_p, v_n = output_phasors(0.0, 0.0)
+    np.testing.assert_allclose(amplitude_imbalance(2 * v_p, v_n), 6.0206, atol=1e-4)
+    np.testing.assert_allclose(phase_error(2 * v_p, v_n), 0.0, atol=1e-9)
+
+    # in-phase outputs sit at +180 degrees, the closed end of the range
+    np.testing.assert_allclose(phase_error(-v_p, v_n), 180.0, atol=1e-9)
+    np.testing.assert_allclose(phase_error(*output_phasors(0.0, -179.0)), -179.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("v_p, v_n, expected", [
+    (0.6, -0.6, 20 * np.log10(1.2 / 0.25)),
+    (0.6, -0.3j, 20 * np.log10(np.sqrt(0.45) / 0.25)),
+])
+def test_differential_gain_from_available_voltage(v_p, v_n, expected):
+    turn = np.exp(1j * np.array([0.0, 1.0, -2.5]))
+    gain = differential_gain(v_p * turn, v_n * turn, source=0.5)
+    print(f"differential gain {gain[0]:.4f} dB")
+    np.testing.assert_allclose(gain, expected, atol=1e-12)
+
+
+def test_differential_power_across_100_ohm():
+    assert differential_dbm(0.5, -0.5) == pytest.approx(10 * np.log10(5), abs=1e-12)
+    assert differential_dbm(0.5j, 0.5) == pytest.approx(10 * np.log10(5) - 10 * np.log10(2), abs=1e-12)
+    assert differential_dbm(0.5, -0.5, 50.0) == pytest.approx(10.0, abs=1e-12)
+    assert differential_dbm(1.0, 0.0) == pytest.approx(10 * np.log10(5), abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_balance_keeps_sign_in_both_orders(order):
+    frequency = np.array([1e8, 2e8, 4e8, 8e8, 1.6e9])
+    imbalance_db = np.array([-0.8, 0.3, 0.5, 0.2, 3.0])
+    phase_deg = np.array([2.0, -1.0, 0.5, -7.0, 20.0])
+    v_p, v_n = output_phasors(0.0, 0.0)
+    v_n = np.resize(v_n, frequency.size)
+    v_p = -v_n * 10 ** (imbalance_db / 20) * np.exp(1j * np.radians(phase_deg))
+
+    worst_imbalance, worst_phase = worst_balance(frequency[::order], v_p[::order], v_n[::order], 1e8, 8e8)
+    print(f"worst imbalance {worst_imbalance[1]:+.3f} dB at {worst_imbalance[0]:g} Hz, "
+          f"phase error {worst_phase[1]:+.3f} degrees at {worst_phase[0]:g} Hz")
+    assert worst_imbalance[0] == 1e8 and worst_imbalance[1] == pytest.approx(-0.8, abs=1e-9)
+    assert worst_phase[0] == 8e8 and worst_phase[1] == pytest.approx(-7.0, abs=1e-9)
+
+
+# missing and garbled input
+
+def garbled_three_port():
+    network = balanced_three_port()
+    network.s[1, 1, 0] = np.nan
+    return network
+
+
+GARBLED = {
+    "two-port for mixed mode": (lambda: mixed_mode(differential_two_port(balanced_three_port())), "three-port"),
+    "NaN in the three-port": (lambda: differential_two_port(garbled_three_port()), "not finite"),
+    "drive missing a port": (lambda: n_port(FREQUENCY, [[np.ones(3)] * 3, [np.ones(3)] * 2, [np.ones(3)] * 3]),
+                             "every port"),
+    "no drives": (lambda: n_port(FREQUENCY, []), "every port"),
+    "short voltage": (lambda: n_port(FREQUENCY, [[np.ones(3), np.ones(2)], [np.ones(3), np.ones(3)]]),
+                      "differ in length"),
+    "empty sweep": (lambda: n_port([], [[[], []], [[], []]]), "differ in length"),
+    "NaN voltage": (lambda: n_port(FREQUENCY, [[np.ones(3), np.ones(3)], [np.ones(3), np.full(3, np.nan)]]),
+                    "not finite"),
+    "phasors of unequal shape": (lambda: amplitude_imbalance(np.ones(3), np.ones(2)), "differ in shape"),
+    "empty phasors": (lambda: phase_error([], []), "empty"),
+    "NaN phasor": (lambda: phase_error([1.0, np.nan], [-1.0, -1.0]), "not finite"),
+    "zero phasor": (lambda: amplitude_imbalance([1.0, 1.0], [-1.0, 0.0]), "zero"),
+    "zero differential output": (lambda: differential_gain([1.0, 0.5], [-1.0, 0.5]), "differential output is zero"),
+    "zero source": (lambda: differential_gain([1.0, 1.0], [-1.0, -1.0], source=0.0), "source"),
+    "one point in band": (lambda: worst_balance(FREQUENCY, *output_phasors(1.0, 5.0), 3e8, 5e8), "fewer than two"),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED))
+def test_garbled_input_raises(case):
+    call, message = GARBLED[case]
+    with pytest.raises(MeasurementError, match=message) as caught:
+        call()
+    print(f"{case}: {caught.value}")
