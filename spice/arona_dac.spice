@@ -1,10 +1,12 @@
 * ARONA current DAC
 .subckt arona_dac VDD VSS IB_DAC CODE0 CODE1 CODE2 CODE3 CODE4 IDAC_CORE IDAC_REP
 
-* reference diode, 16 units of 1 uA
+* reference diode, 13 units of 1.23 uA
+* Thirteen units make the LSB IB_DAC/13, so that codes 2 to 29 span the 20 to 48 uA that the
+* replica asks for over the corners and mismatch.
 * Every unit is its own nf=1 instance, because the kit scales its corner threshold
 * shift with the total width of an instance and the bits must track at every corner.
-XMref_0 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8 um2 of gate, 1.6% current sigma a unit at gm/I = 7.8
+XMref_0 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8 um2 of gate, 1.5% current sigma a unit at gm/I = 7.1
 XMref_1 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref_2 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref_3 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,9 +19,6 @@ XMref_9 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.
 XMref_10 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref_11 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref_12 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMref_13 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMref_14 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMref_15 IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * code complements
 XMinvp0 codeb0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum inverter
@@ -33,8 +32,8 @@ XMinvn3 codeb3 CODE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 XMinvp4 codeb4 CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinvn4 codeb4 CODE4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* IDAC_CORE base, 16 units
-XMcorebase_0 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ always on
+* IDAC_CORE base, 12 units
+XMcorebase_0 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ always on, 14.8 uA, so the lowest ff_cold samples land near code 5
 XMcorebase_1 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcorebase_2 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcorebase_3 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,14 +45,10 @@ XMcorebase_8 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.
 XMcorebase_9 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcorebase_10 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcorebase_11 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcorebase_12 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcorebase_13 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcorebase_14 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcorebase_15 IDAC_CORE IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IDAC_CORE bit 0, 1 unit
 XMcore0_0 core0 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcoreon0 IDAC_CORE codeb0 core0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ steering switch, 0.5 um a uA, under 60 mV at a 1.1 V pin
+XMcoreon0 IDAC_CORE codeb0 core0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ steering switch, 0.4 um a uA, under 40 mV at a 1.24 V pin
 XMcoreoff0 VSS CODE0 core0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ dump while the bit is clear
 
 * IDAC_CORE bit 1, 2 units
@@ -102,7 +97,7 @@ XMcore4_15 core4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=
 XMcoreon4 IDAC_CORE codeb4 core4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcoreoff4 VSS CODE4 core4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* IDAC_REP base, 16 units
+* IDAC_REP base, 12 units
 XMrepbase_0 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ always on
 XMrepbase_1 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrepbase_2 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -115,18 +110,14 @@ XMrepbase_8 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58
 XMrepbase_9 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrepbase_10 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrepbase_11 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrepbase_12 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrepbase_13 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrepbase_14 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrepbase_15 IDAC_REP IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half LSB, two units in series
-XMrephalf_0 half IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA
+XMrephalf_0 half IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.62 uA
 XMrephalf_1 IDAC_REP IB_DAC half VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IDAC_REP bit 0, 1 unit
 XMrep0_0 rep0 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrepon0 IDAC_REP codeb0 rep0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ steering switch, 0.5 um a uA, under 60 mV at a 1.1 V pin
+XMrepon0 IDAC_REP codeb0 rep0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ steering switch, 0.4 um a uA, under 40 mV at a 1.24 V pin
 XMrepoff0 VSS CODE0 rep0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ dump while the bit is clear
 
 * IDAC_REP bit 1, 2 units
@@ -174,8 +165,9 @@ XMrep4_14 rep4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.
 XMrep4_15 rep4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrepon4 IDAC_REP codeb4 rep4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrepoff4 VSS CODE4 rep4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * estimated wire loads
-Cw_gate IB_DAC VSS 30f    $ estimated wire load, gate line across 112 units
+Cw_gate IB_DAC VSS 30f    $ estimated wire load, gate line across 101 units
 Cw_core IDAC_CORE VSS 20f    $ estimated wire load
 Cw_rep IDAC_REP VSS 20f    $ estimated wire load
 .ends

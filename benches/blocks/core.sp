@@ -1,6 +1,6 @@
 ARONA core block bench, loaded by the output buffer
 .param vdd=1.8 idac=29.5u
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/arona_core.spice
 .include ../../spice/arona_buffer.spice
 
@@ -14,7 +14,7 @@ CPAD pad 0 150f
 CB2 rfout p2 1n
 RL p2 0 50
 
-* supply and bench bias currents, trimmed code 13.5 of the DAC
+* supply and bench bias currents, trimmed code 12 of the DAC
 VDD vdd 0 {vdd}
 IDAC vdd idac {idac}
 IINV inv 0 50u

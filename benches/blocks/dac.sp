@@ -1,6 +1,6 @@
 * ARONA current DAC testbench
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/arona_dac.spice
 
 * Trapezoidal integration leaves a slowly decaying error on the branch currents.
@@ -27,7 +27,7 @@ Xdac vdd 0 ib_dac code0 code1 code2 code3 code4 idac_core idac_rep arona_dac
 
 * loads, the sink diodes of the core and the replica
 Vm_core idac_core core_d 0
-XLcore core_d core_d core_s 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 0.76 V at 16 uA, 1.07 V at 47 uA
+XLcore core_d core_d core_s 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 0.74 V at 14.7 uA, 1.11 V at 52.7 uA
 XRcore core_s 0 0 sky130_fd_pr__res_high_po w=1.41 l=25.8   $ 6 kohm degeneration
 Vm_rep idac_rep rep_d 0
 XLrep rep_d rep_d rep_s 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

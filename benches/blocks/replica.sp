@@ -1,11 +1,11 @@
 ARONA replica block bench: test step against REXT
 .param vdd=1.8 code=13
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/arona_replica.spice
 
 * supply and bench currents: IDAC_REP at the code plus half an LSB
 VDD vdd 0 {vdd}
-IDR vdd idr {(16.5+code)*1u}
+IDR vdd idr {(12.5+code)*16u/13}
 IREP vdd irep 10u
 ITS its 0 10u
 
