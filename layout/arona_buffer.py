@@ -23,7 +23,7 @@ LOADS = {"w": 4.0, "l": 0.5, "nf": 2}            # Mpm and Mpd, sharing their VD
 FILTER = {"w": 25.0, "l": 4.0, "nf": 4}          # CGK
 RES_W = 1.41
 SEGMENT = 21.5                                   # Rfg and Rgk, four segments each
-RB_L = 25.8
+RB_L = 38.7
 
 # Well and ring spacings
 RING = 1.6        # deep n-well edge to a p-well hole
@@ -105,17 +105,23 @@ def build():
     sink_ring, _ = tap_ring(pen, cx - 0.5 - TAP, cy - 0.5 - TAP, sink_right + 0.5 + TAP, sink_top)
 
     # draw the resistors as horizontal bars: Rfg (0 to 3), Rb (4), Rgk (5 to 8)
+    # Rb runs east up to the routing channel, so its ring reaches the sink ring's west side, and Rb
+    # starts 0.5 um further west to keep both heads at least 0.5 um from the taps (poly.9 asks 0.48 um).
     print("draw Rfg, Rb and Rgk")
     res_x = 2.5
+    rb_start = res_x - 0.5
     res_top = -3.0
     pitch = RES_W + 1.3
     heads = []
     for index in range(9):
-        length = RB_L if index == 4 else SEGMENT
+        x, length = (rb_start, RB_L) if index == 4 else (res_x, SEGMENT)
         y = res_top - RES_W - index * pitch
-        heads.append(res_bar(pen.at(res_x, y + RES_W, rotation=270), RES_W, length))
+        heads.append(res_bar(pen.at(x, y + RES_W, rotation=270), RES_W, length))
     res_ring, _ = tap_ring(pen, res_x - 2.08 - 1.2, res_top - 8 * pitch - RES_W - 1.2,
-                           res_x + RB_L + 2.08 + 1.2, res_top + 1.0)
+                           sink_ring.left - 0.3, res_top + 1.0)
+    pen.rect("psdm", res_ring.right, sink_ring.bottom - 0.125, sink_ring.left, res_ring.top + 0.125)
+    rb_bottom = res_top - RES_W - 4 * pitch
+    pen.rect("psdm", res_ring.left, rb_bottom - 0.11, res_ring.right, rb_bottom + RES_W + 0.11)
 
     def jumper(index, side):
         upper, lower = heads[index][side], heads[index + 1][side]

@@ -14,15 +14,16 @@ from devices import (SIDE_TAP, TAP_WIDTH, cuts, diode, grown, label, mim, mos_ca
 OUT = "build/gds/arona_core.gds"
 
 # Device sizes, as in the schematic
-INPUT = {"w": 3.0, "l": 0.15, "nf": 40}            # M1, M1c
+INPUT = {"w": 3.0, "l": 0.15, "nf": 40}            # M1
+CASCODE = {"w": 2.0, "l": 0.15, "nf": 40}          # M1c
 SINK = {"w": 3.0, "l": 0.3, "nf": 21}              # each half of Ms, with its dummy
 SINK_DIODE = {"w": 3.0, "l": 0.3, "nf": 1}         # Msd
 STACK = {"w": 4.0, "l": 0.15, "nf": 1}             # Mb1
 INVERTER = {"w": 6.0, "l": 0.2, "nf": 40}          # M2n, M2p
 SUPPLY = {"w": 37.5, "l": 0.5, "nf": 24}           # M2s, M2s2
 SUPPLY_DIODE = {"w": 18.75, "l": 0.5, "nf": 1}     # M2sd
-TRANSCONDUCTOR = {"w": 5.335, "l": 0.16, "nf": 30}  # M3
-TRANSCONDUCTOR_DIODE = {"w": 1.065, "l": 0.16, "nf": 1}  # M3d
+TRANSCONDUCTOR = {"w": 3.5, "l": 0.16, "nf": 30}    # M3
+TRANSCONDUCTOR_DIODE = {"w": 0.54, "l": 0.16, "nf": 1}  # M3d
 SINK_FILTER = {"w": 50.0, "l": 4.0, "nf": 2}       # CGS
 GATE_BYPASS = {"w": 50.0, "l": 4.0, "nf": 12}      # CG2S
 DECOUPLING = {"w": 50.0, "l": 4.0, "nf": 30}       # one row of CP or CL: three devices of ten fingers
@@ -31,6 +32,7 @@ COUPLING = 50.0                                    # Ccn, Ccp, Cc3
 GATE_CAP = 45.0                                    # CG1
 CASCODE_CAP = 32.0                                 # CGC
 BYPASS_MIM = 100.0                                 # CPm, CLm
+RIPPLE_MIM = 6.8                                   # Ck
 RES_W = 1.41
 WIDE_W = 5.73
 PITCH = RES_W + 1.3
@@ -178,28 +180,34 @@ def build():
     _, _, cgc_capm, cgc_skirt = draw_mim(pen, COUPLING_X, 166.0, CASCODE_CAP, ["north"])
 
     # draw the sink row: Ms in two halves with end dummies, Msd between them
+    # The RFIN drains and the SD sources each keep their metal 1 to their own band.
     print("draw Ms, Msd, M1 and M1c")
     sy = 86.0
     half = row_width(**SINK)
-    sink_west = mos_row(pen.at(2.0, sy), **SINK, vt="lvt", gate="bottom", dummy="first", short=(2, 1.55, 2.95))
+    sink_west = mos_row(pen.at(2.0, sy), **SINK, vt="lvt", gate="bottom", dummy="first",
+                        short=[(2, 1.55, 2.95), (1, 0.1, 1.45)])
     diode_x = 2.0 + half + 1.0
     sink_diode = mos_row(pen.at(diode_x, sy), **SINK_DIODE, vt="lvt", gate="top")
     sink_east = mos_row(pen.at(diode_x + row_width(**SINK_DIODE) + 1.0, sy), **SINK, vt="lvt", gate="bottom",
-                        dummy="last", short=(1, 1.55, 2.95))
+                        dummy="last", short=[(1, 1.55, 2.95), (0, 0.1, 1.45)])
 
     # draw M1 and M1c side by side, gate bars on top, with a p+ tap stripe below them
+    # M1c's narrower fingers start higher, so that both gate bars lie in one line. The D1 strips
+    # stop their metal 1 at the D1 band, so that it does not run beside RFIN and Y.
     my = 92.0
-    m1 = mos_row(pen.at(2.0, my), **INPUT, vt="lvt", gate="top")
-    m1c = mos_row(pen.at(2.0 + row_width(**INPUT) + 1.0, my), **INPUT, vt="lvt", gate="top", short=(1, 1.55, 2.95))
+    cascode_y = my + INPUT["w"] - CASCODE["w"]
+    m1 = mos_row(pen.at(2.0, my), **INPUT, vt="lvt", gate="top", short=(1, 0.8, 1.8))
+    m1c = mos_row(pen.at(2.0 + row_width(**INPUT) + 1.0, cascode_y), **CASCODE, vt="lvt", gate="top",
+                  short=[(0, 0.1, 0.75), (1, 1.2, 1.85)])
     stripe = tap_stripe(pen, 1.2, 90.4, 42.5, 90.4 + TAP_WIDTH)
     pen.rect("m1", 0.5, stripe.bottom, stripe.right, stripe.top)
     pen.rect("psdm", 0.5, 90.4 - 0.125, 1.3, 90.4 + TAP_WIDTH + 0.125)
 
     # join D1: M1 drains and M1c sources
-    band(pen, m1.strips[1::2] + m1c.strips[0::2], my + 0.2, my + 1.3)
+    band(pen, m1.strips[1::2] + m1c.strips[0::2], cascode_y + 0.13, cascode_y + 0.78)
 
     # collect RFIN: M1 sources and Ms drains, joined on metal 3 and 4 at the west stub
-    rfin_m1 = band(pen, m1.strips[0::2], my + 1.7, my + 2.8)
+    rfin_m1 = band(pen, m1.strips[0::2], my + 2.21, my + 2.86)
     rfin_sink = band(pen, sink_west.strips[2:21:2] + sink_east.strips[1:20:2], sy + 1.7, sy + 2.8)
     stub = db.DBox(-4.0, 84.5, 1.9, 95.3)
     for area in (rfin_m1, rfin_sink):
@@ -215,7 +223,7 @@ def build():
     label(pen, "m4", -2.0, (stub.bottom + stub.top) / 2, "RFIN")
 
     # collect Y: M1c drains, up to metal 4, north to R1 and Cc3
-    y_band = band(pen, m1c.strips[1::2], my + 1.7, my + 2.8)
+    y_band = band(pen, m1c.strips[1::2], cascode_y + 1.21, cascode_y + 1.86)
     cuts(pen, "via2", y_band.left, y_band.bottom, y_band.right, y_band.top, 0.2, 0.2, 0.085)
     pen.rect("m3", y_band.left - 0.1, y_band.bottom - 0.1, y_band.right + 0.1, y_band.top + 0.1)
     cuts(pen, "via3", y_band.left - 0.1, y_band.bottom - 0.1, y_band.right + 0.1, y_band.top + 0.1, 0.2, 0.2, 0.09)
@@ -231,10 +239,13 @@ def build():
     pen.rect("m4", y_x, head.bottom + 0.1, head.right - 0.2, 113.0)
     head = r1_heads[1]
     via_stack(pen, head.left + 0.2, head.bottom + 0.1, head.right - 0.2, head.top - 0.1, "m1", "m3")
-    pen.rect("m3", head.left + 0.2, head.bottom + 0.1, 50.5, head.top - 0.1)
-    pen.rect("m3", 48.0, head.bottom + 0.1, 50.5, 214.0)
-    pen.rect("m2", 47.0, head.bottom + 0.1, 50.5, 214.0)
-    via_field(pen, "via2", db.DBox(48.0, head.top + 1.0, 50.5, 212.5))
+    # Keep the VDD riser 6 um off Cc3's bottom plate (G3) until Cc3 ends, then jog east between CG1 and CGC.
+    for x0, y0, x1, y1 in ((43.0, head.bottom + 0.1, 45.5, 159.5), (43.0, 157.0, 50.5, 159.5),
+                           (48.0, 157.0, 50.5, 214.0)):
+        pen.rect("m2", x0, y0, x1, y1)
+        pen.rect("m3", x0, y0, x1, y1)
+    via_field(pen, "via2", db.DBox(43.0, head.top + 1.0, 45.5, 157.0))
+    via_field(pen, "via2", db.DBox(48.0, 159.5, 50.5, 212.5))
 
     # wire Msd as a diode, its source and drain down out of the row
     print("draw Rs1, Rs2, Rsd, Rgs and CGS")
@@ -287,7 +298,7 @@ def build():
     # draw the cascode and M1 gate bias
     print("draw the gate bias: Rcas, Rgc, Rg1, Rb, Mb1")
     bank_x, bank_top = 4.0, 158.0
-    rcas = res_bar(pen.at(bank_x, bank_top, rotation=270), RES_W, 16.0)
+    rcas = res_bar(pen.at(bank_x, bank_top, rotation=270), RES_W, 21.0)
     _, rgc_cas, rgc_gc = res_series(pen, bank_x, bank_top - PITCH, RES_W, 21.5, 4, PITCH, horizontal=True)
     _, rg1_g1, rg1_g1b = res_series(pen, bank_x, bank_top - 5 * PITCH, RES_W, 17.2, 5, PITCH, horizontal=True)
     _, rb_xb, rb_vss = res_series(pen, bank_x, bank_top - 10 * PITCH, RES_W, 25.0, 2, PITCH, horizontal=True)
@@ -389,7 +400,7 @@ def build():
 
     # draw the OUT bus over the M2n and M2p drains, east to M3
     out_bus = pen.rect("m3", ix + 0.1, out_band_n.bottom - 0.06, m2n.diff.right + 0.4, out_band_p.top + 0.05)
-    pen.rect("m3", ix + 0.1, out_band_p.bottom - 0.06, 147.8, out_band_p.top + 0.05)
+    pen.rect("m3", ix + 0.1, out_band_p.bottom - 0.06, out_band_p.right, out_band_p.top + 0.05)
     label(pen, "m3", 120.0, (out_bus.bottom + out_bus.top) / 2, "OUT")
 
     # draw the VDD ring round M3, M2s and CG2S
@@ -397,11 +408,12 @@ def build():
 
     # draw M3 and its diode M3d
     m3 = mos_row(pen.at(vdd_ring.left + TAP + SIDE, py), **TRANSCONDUCTOR, kind="pfet", gate="top",
-                 short=(1, 0.15, 2.7))
+                 short=(1, 0.15, 1.9))
     m3d = mos_row(pen.at(149.2, py), **TRANSCONDUCTOR_DIODE, kind="pfet", gate="top")
-    out_band_3 = band(pen, m3.strips[1::2], py + 0.24, py + 2.44)
+    out_band_3 = band(pen, m3.strips[1::2], py + 0.24, py + 1.64)
     cuts(pen, "via2", out_band_3.left, out_band_3.bottom, out_band_3.right, out_band_3.top, 0.2, 0.2, 0.085)
-    vdd_band_3 = band(pen, m3.strips[0::2], py + 2.84, py + 5.09, west=vdd_ring.left - 0.03, east=148.6)
+    pen.rect("m3", out_band_p.right - 1.0, out_band_3.bottom - 0.06, 147.8, out_band_3.top + 0.05)
+    vdd_band_3 = band(pen, m3.strips[0::2], py + 2.04, py + 3.25, west=vdd_ring.left - 0.03, east=148.6)
     pad(pen, vdd_ring.left + TAP / 2, (vdd_band_3.bottom + vdd_band_3.top) / 2)
     via_stack(pen, 148.1, vdd_band_3.bottom, 148.6, vdd_band_3.top, "m1", "m2")
     pen.rect("m1", 148.1, vdd_ring.bottom, 148.6, vdd_band_3.top)
@@ -450,6 +462,13 @@ def build():
     pen.rect("m1", rt_top.left + 0.25, top_ring.top - TAP, rt_top.right - 0.25, rt_top.bottom + 0.1)
     pad(pen, rt_g2n.center().x, 119.6)
     hline(pen, "m2", g2n_x - 0.3, rt_g2n.center().x + 0.2, 119.6)
+
+    # draw Ck over the foot of RT, its top plate on the end of the G2N riser
+    # Ck sits on the riser to add almost no wire to G2N, and TOP's metal 4 plate is cut back round it.
+    ck_top, _, ck_capm, ck_skirt = draw_mim(pen, 105.2, 121.3, RIPPLE_MIM, ["east"])
+    via_stack(pen, g2n_x - 0.3, 118.9, g2n_x + 0.3, 119.9, "m2", "m4")
+    pen.rect("m4", g2n_x - 0.3, 118.9, g2n_x + 0.3, ck_top.bottom + 0.5)
+    pen.rect("m4", g2n_x - 0.3, ck_top.bottom, ck_top.left + 0.5, ck_top.bottom + 0.5)
 
     # wire G3: Cc3 bottom plate, R3b and the M3 gate bar
     skirt = cc3_skirt["east"]
@@ -505,7 +524,10 @@ def build():
         pen.rect("m3", area.left, area.bottom, area.right, area.top)
         via_field(pen, "via2", area, 0.8)
         via_field(pen, "via3", area, 0.8)
-    pen.rect("m4", ix, top_m3.bottom, 209.4, sy2 + 18.0)
+    # Cross the G3 wire only once, at M2p's east end, to keep TOP's plate off G3, M3 and Ck.
+    pen.rect("m4", ix, top_m3.bottom, m2p.diff.right, top_m3.top + 0.7)
+    pen.rect("m4", m2p.diff.right - 4.0, top_m3.top + 0.7, m2p.diff.right, 120.6)
+    pen.rect("m4", ck_capm.right + 1.0, 120.6, 209.4, sy2 + 18.0)
     via_field(pen, "via3", db.DBox(ix, top_m3.bottom, m2p.diff.right, top_m3.top), 0.6)
 
     # collect VDD from the M2s and M2sd sources, the n-tap stripes and the CG2S plate
@@ -524,6 +546,11 @@ def build():
         pen.rect("m2", x, sy2 + 37.0, x + 1.0, cg2s_plate.bottom + 1.0)
     for x in (140.0, 160.0, 180.0):
         pen.rect("m2", x, cg2s_plate.top - 1.0, x + 1.0, vdd_ring.top)
+
+    # take VDD from the ring's west side to Ck's bottom plate
+    ck_y = ck_capm.center().y
+    hline(pen, "m3", ck_skirt["east"].left, vdd_ring.left + 0.3, ck_y, width=1.0)
+    pad(pen, vdd_ring.left + TAP / 2, ck_y, "m1", "m3")
 
     # wire IB_INV: the M2sd diode, over the VDD band to Rg2s
     diode(pen, m2sd.strips[1], m2sd.gates["top"])

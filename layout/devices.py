@@ -142,7 +142,8 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="",
     poly ends in a contacted pad on the other side, tied by local interconnect to the strips on
     either side of it, so that its gate, source and drain are one net. short = (first, y0, y1) keeps the
     metal 1 of strips first, first + 2, ... to a band between two heights, so that a drain couples less
-    to its gates and neighbours; local interconnect still runs the whole finger.
+    to its gates and neighbours; local interconnect still runs the whole finger. A list of such
+    tuples shortens the sources and the drains each to their own band.
     """
     implant = "nsdm" if kind == "nfet" else "psdm"
     width = row_width(w, l, nf)
@@ -188,6 +189,7 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="",
     licon_last = licon_first + licons * LICON + (licons - 1) * 0.17
     mcons, mcon_first = cut_row(w, 0.17, 0.19, 0.1)
     mcon_last = mcon_first + mcons * 0.17 + (mcons - 1) * 0.19
+    shorts = [] if not short else [short] if isinstance(short[0], int) else list(short)
     for index, centre in enumerate(centres):
         for i in range(licons):
             bottom_cut = snap(licon_first + i * 0.34)
@@ -195,8 +197,9 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="",
         pen.rect("li", centre - 0.085, min(licon_first - 0.08, mcon_first), centre + 0.085,
                  max(licon_last + 0.08, mcon_last))
         placed = [snap(mcon_first + i * 0.36) for i in range(mcons)]
-        if short and index >= short[0] and (index - short[0]) % 2 == 0:
-            placed = [cut for cut in placed if cut >= short[1] - 1e-6 and cut + 0.17 <= short[2] + 1e-6]
+        for first, low, high in shorts:
+            if index >= first and (index - first) % 2 == 0:
+                placed = [cut for cut in placed if cut >= low - 1e-6 and cut + 0.17 <= high + 1e-6]
         for bottom_cut in placed:
             pen.rect("mcon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + 0.17)
         strips.append(pen.rect("m1", centre - 0.13, placed[0] - 0.06, centre + 0.13, placed[-1] + 0.23))

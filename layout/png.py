@@ -32,7 +32,9 @@ def main():
     parser.add_argument("--height", type=int, default=900)
     args = parser.parse_args()
 
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("png.py: PDK_ROOT is not set")
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     for path in (args.gds, properties):
         if not os.path.isfile(path):
             sys.exit(f"png.py: {path} not found")

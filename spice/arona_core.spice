@@ -3,11 +3,11 @@
 
 * common-gate input pair
 XM1 D1 G1 RFIN VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=40 ad=19.8 as=20.67 pd=133.2 ps=139.78    $ gm + gmb near 20 mS at 1.2 mA, 10 uA/um, 3 um fingers as the replica
-XM1c Y GC D1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=40 ad=19.8 as=20.67 pd=133.2 ps=139.78    $ same density as M1, so one bias stack sets both
+XM1c Y GC D1 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=13.2 as=13.78 pd=93.2 ps=97.78    $ 2 um fingers: two thirds of M1's drain capacitance on Y, the Y pole sets NF at 1.6 GHz
 XR1 VDD Y VSS sky130_fd_pr__res_high_po w=5.73 l=4.0    $ 300 ohm, sized for Y headroom at ss_hot and code 31
 
 * M1 and cascode gate bias, 40 uA stack
-XRcas IB_CAS G1B VSS sky130_fd_pr__res_high_po w=1.41 l=16    $ 3.9 kohm puts the cascode 0.15 V above M1's gate
+XRcas IB_CAS G1B VSS sky130_fd_pr__res_high_po w=1.41 l=21    $ 5.1 kohm puts the cascode 0.2 V above M1's gate, for the narrower M1c's larger VGS
 XMb1 G1B G1B XB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.24 as=1.24 pd=8.62 ps=8.62    $ M1/30 at 40 uA, same density
 XRb1 XB rb_a VSS sky130_fd_pr__res_high_po w=1.41 l=25    $ 11.5 kohm in two bars, sets RFIN near 0.46 V and keeps G1B fast at start-up
 XRb2 rb_a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25
@@ -53,6 +53,11 @@ XRFp3 rfp_b rfp_c VSS sky130_fd_pr__res_high_po w=1.41 l=17.2
 XRFp4 rfp_c rfp_d VSS sky130_fd_pr__res_high_po w=1.41 l=17.2
 XRFp5 rfp_d VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.2
 
+* supply ripple cancellation
+* VDD ripple steered into G2N makes M2n sink the ripple current that the drains of M3 and
+* M2s push into OUT, so the gain from VDD to OUT falls by about 2.5 dB at every corner.
+XCk G2N VDD sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8    $ 0.1 pF, gm3 and M2s drain conductance over gm2n times the G2N node capacitance
+
 * current-reuse inverter
 XM2n OUT G2N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.2 nf=40 ad=39.6 as=41.34 pd=253.2 ps=265.78    $ about 65 mS at 7 mA, L = 0.2 for half the drain conductance of L = 0.15
 XM2p OUT G2P TOP TOP sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=40 ad=39.6 as=41.34 pd=253.2 ps=265.78    $ about 24 mS at 4.5 mA, own n-well on TOP
@@ -73,8 +78,8 @@ XCPm TOP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100    $ 20 pF MIM above the MOS
 
 * M3 transconductor from Y
 XCc3 Y G3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50    $ 5 pF, about 10 x M3 gate
-XM3 OUT G3 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.16 nf=30 ad=26.41 as=27.96 pd=169.95 ps=181.2    $ 2.8 mA, gm3 R1 about 1.1 gm2 Rs; L = 0.16 trims the drain conductance that carries VDD ripple to OUT
-XM3d IB_M3 IB_M3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.067 l=0.16 nf=1 ad=0.33 as=0.33 pd=2.75 ps=2.75    $ M3/150 for 20 uA
+XM3 OUT G3 VDD VDD sky130_fd_pr__pfet_01v8 w=105 l=0.16 nf=30 ad=17.33 as=18.34 pd=114.9 ps=122.48    $ 3.9 mA at 37 uA/um: less gate capacitance on Y and less drain conductance than a wider M3; L = 0.16 for the same reason
+XM3d IB_M3 IB_M3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=0.16 nf=1 ad=0.1674 as=0.1674 pd=1.7 ps=1.7    $ M3/195 for 20 uA
 XR3b1 IB_M3 r3b_a VSS sky130_fd_pr__res_high_po w=1.41 l=21.5    $ 20 kohm in four bars, VDD-referenced bias
 XR3b2 r3b_a r3b_b VSS sky130_fd_pr__res_high_po w=1.41 l=21.5
 XR3b3 r3b_b r3b_c VSS sky130_fd_pr__res_high_po w=1.41 l=21.5

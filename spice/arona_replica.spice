@@ -3,11 +3,11 @@
 
 * M1/40 column
 XM1r D1R G1R XR VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ one 3 um finger of M1
-XM1cr YR GCR D1R VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ one finger of M1c
+XM1cr YR GCR D1R VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one finger of M1c
 XR1r VDD YR VSS sky130_fd_pr__res_high_po w=1.41 l=51    $ 12 kohm, 40 x R1
 
 * gate bias, built as in the core
-XRcas IB_REP G1BR VSS sky130_fd_pr__res_high_po w=1.41 l=64    $ 15 kohm, cascode 0.15 V above M1r's gate
+XRcas IB_REP G1BR VSS sky130_fd_pr__res_high_po w=1.41 l=84    $ 20 kohm, cascode 0.2 V above M1r's gate as in the core
 XMb1 G1BR G1BR XBR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ same density as M1r
 XRb XBR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=200    $ 46 kohm, source near 0.46 V as in the core
 XRg1 G1BR G1R VSS sky130_fd_pr__res_high_po w=1.41 l=43    $ 10 kohm gate filter
