@@ -1,6 +1,6 @@
 * ARONA core alone, voltage gain at 900 MHz with bench bias currents
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/arona_core.spice
 .include ../spice/arona_buffer.spice
 

@@ -1,6 +1,6 @@
 ARONA output buffer block bench
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/arona_buffer.spice
 
 * source: the core output, about 90 ohm

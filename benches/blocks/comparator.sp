@@ -44,11 +44,11 @@ Vload vdd_load 0 {vdd}
 Xdut vdd_dut 0 INP INN AZ LATCH IB_CMP OUT arona_comparator
 
 * load
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Xload OUT 0 0 vdd_load vdd_load load_out sky130_fd_sc_hd__buf_2
 Cw_out OUT 0 10f $ estimated wire load
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * Tighten reltol, because the decision rests on microvolt differences at the
 * preamplifier input.
