@@ -6,7 +6,7 @@ PYTHON    ?= python3
 BUILD     := build
 LOGIC_RTL := rtl/arona_sar.sv
 COSIM_RTL := rtl/arona_sar_cosim.sv $(LOGIC_RTL)
-BLOCKS    := core buffer replica bias dac comparator sar_cosim
+BLOCKS    := core buffer balun replica bias dac comparator sar_cosim
 
 .PHONY: all cosim model logic typical test blocks clean
 
@@ -47,9 +47,13 @@ test: cosim model layout
 	done; exit $$status
 
 # Block benches at tt, each in its own folder
+# The decks find the kit through PDK_ROOT, and each folder gets the settings that signoff
+# gives its own runs, because without ngbehavior=hsa ngspice bins multi-finger devices by total width.
 blocks: cosim
+	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 	@for block in $(BLOCKS); do \
 		mkdir -p $(BUILD)/blocks/$$block; \
+		printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/blocks/$$block/.spiceinit; \
 		echo "block bench $$block"; \
 		(cd $(BUILD)/blocks/$$block && ngspice -b $(CURDIR)/benches/blocks/$$block.sp > run.log 2>&1) || exit 1; \
 		grep -E '^[a-z_0-9@().]+ += ' $(BUILD)/blocks/$$block/run.log || true; \
@@ -85,7 +89,7 @@ plots:
 # Studies outside CI, each into its own folder
 STUDY_JOBS       ?= 2
 MISMATCH_SAMPLES ?= 20
-MISMATCH_CORNERS ?= ss_hot,ff_hot
+MISMATCH_CORNERS ?= ss_hot,ff_hot,ff_cold
 CROSSINGS        := ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh
 LOCKED_CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
 

@@ -11,6 +11,8 @@ from arona import bench, measure, spice  # noqa: E402
 
 TONE = 900e6
 POWERS_DBM = [-40, -34, -30, -28, -26, -24, -22, -20, -18, -16, -13, -10]
+# DIFF high compresses beyond -20 dBm at every corner, so its sweep keeps the upper steps only.
+DIFF_POWERS_DBM = [-40, -22, -20, -18, -16, -13]
 CYCLES = 8
 SETTLE_CYCLES = 6
 
@@ -36,25 +38,51 @@ quit
 """
 
 
-def output_powers(folder):
-    """Output power (dBm) of each tone run, in the order of POWERS_DBM."""
+def differential_deck(corner, code, amplitudes):
+    text = bench.with_diff_high(deck(corner, code, amplitudes), corner, code,
+                                ("ARONA compression at 900 MHz\n", "ARONA compression at 900 MHz, DIFF high\n"))
+    return text.replace(" v(p2)\n", " v(outp) v(outn)\n")
+
+
+def tone(plot, name):
+    return measure.phasor(spice.vector(plot, "time"), spice.vector(plot, name), TONE, CYCLES)
+
+
+def output_powers(folder, differential=False):
+    """Output power (dBm) of each tone run, in the order of POWERS_DBM (DIFF_POWERS_DBM): into the 50 ohm
+    port at RFOUT, or of OUTP - OUTN across 100 ohm."""
     output = []
-    for index, _ in enumerate(POWERS_DBM):
+    for index, _ in enumerate(DIFF_POWERS_DBM if differential else POWERS_DBM):
         plot = spice.read_raw(folder / f"tone{index}.raw")[0]
-        amplitude = measure.phasor(spice.vector(plot, "time"), spice.vector(plot, "v(p2)"), TONE, CYCLES)
-        output.append(measure.dbm(amplitude))
+        if differential:
+            output.append(float(measure.differential_dbm(tone(plot, "v(outp)"), tone(plot, "v(outn)"))))
+        else:
+            output.append(measure.dbm(tone(plot, "v(p2)")))
     return output
 
 
-def run(corner):
+def compression_point(powers, output, what):
+    for power, level in zip(powers, output):
+        print(f"  {power:6.1f} dBm in, {level:7.2f} dBm out {what}", flush=True)
+    return measure.input_p1db(powers, output)
+
+
+def amplitudes_of(powers):
     # available power from a 50 ohm source of EMF amplitude A is A^2 / 400 ohm
-    amplitudes = [np.sqrt(400 * 1e-3 * 10 ** (power / 10)) for power in POWERS_DBM]
+    return [np.sqrt(400 * 1e-3 * 10 ** (power / 10)) for power in powers]
+
+
+def run(corner):
     code, folder = bench.run_calibrated(corner, "compression", f"900 MHz transients at {len(POWERS_DBM)} powers",
-                                        lambda code: deck(corner, code, amplitudes))
-    output = output_powers(folder)
-    for power, level in zip(POWERS_DBM, output):
-        print(f"  {power:6.1f} dBm in, {level:7.2f} dBm out", flush=True)
-    return {"ip1db_dbm": measure.input_p1db(POWERS_DBM, output), "code": code}
+                                        lambda code: deck(corner, code, amplitudes_of(POWERS_DBM)))
+    figures = {"ip1db_dbm": compression_point(POWERS_DBM, output_powers(folder), "at RFOUT")}
+
+    # Run DIFF high on the same code, without a new calibration
+    folder = corner.folder / "differential"
+    print(f"900 MHz transients at {len(DIFF_POWERS_DBM)} powers at {corner.name}, DIFF high, code {code}", flush=True)
+    spice.run(differential_deck(corner, code, amplitudes_of(DIFF_POWERS_DBM)), folder, "differential")
+    output = output_powers(folder, differential=True)
+    return figures | {"diff_ip1db_dbm": compression_point(DIFF_POWERS_DBM, output, "across OUTP - OUTN"), "code": code}
 
 
 if __name__ == "__main__":

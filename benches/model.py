@@ -19,7 +19,7 @@ T0_CELSIUS = measure.T0 - 273.15
 
 # design currents, used only to find the pin levels that the bias block drives
 DESIGN_CURRENTS = {"ib_inv": 50e-6, "ib_m3": 20e-6, "ib_cas": 40e-6, "ib_buf": 50e-6}
-DAC_UNIT, DAC_BASE = 1e-6, 16
+DAC_UNIT, DAC_BASE = 16e-6 / 13, 12
 
 
 def control(body):
@@ -70,7 +70,7 @@ VEN en vdd 0
 IIREF vdd iref 10u
 {codes}
 * bias block and DAC
-XBIAS vdd 0 iref en ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest arona_bias
+XBIAS vdd 0 iref en 0 ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib_cmp itest arona_bias
 XDAC vdd 0 ib_dac code0 code1 code2 code3 code4 idac_core idac_rep arona_dac
 
 * pins held at the levels that the core and buffer take
@@ -83,6 +83,7 @@ VPREP idac_rep 0 {levels['idac']:.6g}
 VPIBREP ib_rep 0 {corner.vdd / 2:.6g}
 VPCMP ib_cmp 0 {corner.vdd / 2:.6g}
 VPTEST itest 0 {corner.vdd / 2:.6g}
+VPBAL ib_bal 0 {corner.vdd / 2:.6g}
 {control("op" + chr(10) + "print i(vpinv) i(vpm3) i(vpcas) i(vpbuf) i(vpdac)")}"""
     log = spice.run(deck, corner.folder / "bias", "bias")
     # sinks draw current out of their pin, sources push it in

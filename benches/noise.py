@@ -38,13 +38,31 @@ quit
 """
 
 
-def run(corner):
-    code, folder = bench.run_calibrated(corner, "noise", ".noise", lambda code: deck(corner, code))
+def differential_deck(corner, code):
+    # DIFF high, with the mixer inputs alone on OUTP and OUTN and RFOUT idle into a noiseless port
+    return bench.with_diff_high(deck(corner, code), corner, code,
+                                ("ARONA noise figure\n", "ARONA noise figure, DIFF high\n"),
+                                ("noise v(p2) VS1", "noise v(outp,outn) VS1"))
+
+
+def worst_figure(folder, what):
+    """The worst NF from 0.2 to 1.6 GHz of a run's noise.raw, printed with its frequency."""
     plot = spice.read_raw(folder / "noise.raw")[0]
     figure = measure.noise_figure(spice.vector(plot, "inoise_spectrum").real)
     where, worst = measure.band_worst(spice.vector(plot, "frequency").real, figure, 0.2e9, 1.6e9, "max")
-    print(f"worst NF {worst:.2f} dB at {where / 1e9:.3f} GHz", flush=True)
-    return {"nf_max_db": worst, "code": code}
+    print(f"worst NF {what} {worst:.2f} dB at {where / 1e9:.3f} GHz", flush=True)
+    return worst
+
+
+def run(corner):
+    code, folder = bench.run_calibrated(corner, "noise", ".noise", lambda code: deck(corner, code))
+    figures = {"nf_max_db": worst_figure(folder, "at RFOUT")}
+
+    # Run DIFF high on the same code, without a new calibration
+    folder = corner.folder / "differential"
+    print(f".noise on v(outp,outn) at {corner.name}, DIFF high, code {code}", flush=True)
+    spice.run(differential_deck(corner, code), folder, "differential")
+    return figures | {"diff_nf_max_db": worst_figure(folder, "on OUTP - OUTN"), "code": code}
 
 
 if __name__ == "__main__":

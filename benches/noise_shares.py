@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from arona import bench, measure, spice  # noqa: E402
 import noise  # noqa: E402
 
-ANALYSIS = "noise v(p2) VS1 lin 3 200meg 1.6g 1"
+ANALYSIS = "noise {output} VS1 lin 3 200meg 1.6g 1"
 POINTS = ((0.2e9, "0g2"), (0.9e9, "0g9"), (1.6e9, "1g6"))
 SOURCE = "rs1"
 GROUPS = {
@@ -23,15 +23,18 @@ GROUPS = {
              "xcore.xrgs4"],
     "r1": ["xcore.xr1"],
 }
+# Every device of the balun counts in its share, whatever its name.
+BALUN = "xbal."
 TOLERANCE = 0.03
 
 
-def deck(corner, code):
-    # Reuse the noise figure deck, so the 290 K source and the noiseless load stay as signed off,
-    # and swap its sweep for three points with the per-device summary.
-    text = noise.deck(corner, code)
-    for pattern, line in ((r"(?m)^ARONA noise figure$", "ARONA noise shares"),
-                          (r"(?m)^noise .*$", ANALYSIS),
+def deck(corner, code, differential=False):
+    # Reuse the noise figure decks, so the 290 K source and the noiseless load stay as signed off,
+    # and swap their sweep for three points with the per-device summary.
+    text = noise.differential_deck(corner, code) if differential else noise.deck(corner, code)
+    output = "v(outp,outn)" if differential else "v(p2)"
+    for pattern, line in ((r"(?m)^ARONA noise figure(, DIFF high)?$", "ARONA noise shares"),
+                          (r"(?m)^noise .*$", ANALYSIS.format(output=output)),
                           (r"(?m)^write .*$", "write shares.raw")):
         text, count = re.subn(pattern, line, text)
         if count != 1:
@@ -62,7 +65,7 @@ def group_of(key):
     for group, members in GROUPS.items():
         if key in members:
             return group
-    return "rest"
+    return "balun" if key.startswith(BALUN) else "rest"
 
 
 def print_table(shares, factor, figure):
@@ -75,8 +78,8 @@ def print_table(shares, factor, figure):
     print(f"  {'NF (dB)':<24}" + "".join(f"{value:9.2f}" for value in figure), flush=True)
 
 
-def run(corner):
-    code, folder = bench.run_calibrated(corner, "noise_shares", ".noise with device summary", lambda code: deck(corner, code))
+def shares_of(folder, differential):
+    """Each group's share of F - 1 from a run's shares.raw, printed, as figures named by group and frequency."""
     plot = spice.read_raw(folder / "shares.raw")[0]
     frequency = spice.vector(plot, "frequency").real
     wanted = np.array([point for point, _ in POINTS])
@@ -99,15 +102,20 @@ def run(corner):
     print(f"source resistor noise over 4 k T0 R: {', '.join(f'{value:.4f}' for value in reference)}", flush=True)
 
     # Sum each group's share of F - 1
-    shares = {group: np.zeros_like(frequency) for group in [*GROUPS, "rest"]}
+    groups = [*GROUPS, "balun", "rest"] if differential else [*GROUPS, "rest"]
+    shares = {group: np.zeros_like(frequency) for group in groups}
     members = {group: [] for group in shares}
     for key, power in powers.items():
         if key == SOURCE:
             continue
         group = group_of(key)
+        if group not in shares:
+            raise spice.SimulationError(f"{key} belongs to the {group} group, which this run cannot have")
         shares[group] += power / powers[SOURCE]
         members[group].append(key)
     absent = [member for group in GROUPS for member in GROUPS[group] if member not in members[group]]
+    if differential and not members["balun"]:
+        absent.append(BALUN + "*")
     if absent:
         raise spice.SimulationError(f"no noise from {', '.join(absent)}: run with --schematic, and rename the group's members if the core renamed them")
     figure = measure.noise_figure(spice.vector(plot, "inoise_spectrum").real)
@@ -124,13 +132,25 @@ def run(corner):
     if np.any(error > TOLERANCE):
         raise spice.SimulationError(f"group shares miss F - 1 by up to {100 * error.max():.1f} %")
 
+    prefix = "diff_" if differential else ""
     figures = {}
     for index, (_, label) in enumerate(POINTS):
         for group, values in shares.items():
-            figures[f"{group}_share_{label}"] = float(values[index])
-        figures[f"f_{label}"] = float(factor[index])
-        figures[f"nf_{label}_db"] = float(figure[index])
-    return figures | {"share_error_pct_max": float(100 * error.max()), "code": code}
+            figures[f"{prefix}{group}_share_{label}"] = float(values[index])
+        figures[f"{prefix}f_{label}"] = float(factor[index])
+        figures[f"{prefix}nf_{label}_db"] = float(figure[index])
+    return figures | {f"{prefix}share_error_pct_max": float(100 * error.max())}
+
+
+def run(corner):
+    code, folder = bench.run_calibrated(corner, "noise_shares", ".noise with device summary", lambda code: deck(corner, code))
+    figures = shares_of(folder, differential=False)
+
+    # Run DIFF high on the same code, without a new calibration
+    folder = corner.folder / "differential"
+    print(f".noise with device summary on v(outp,outn) at {corner.name}, DIFF high, code {code}", flush=True)
+    spice.run(deck(corner, code, differential=True), folder, "differential")
+    return figures | shares_of(folder, differential=True) | {"code": code}
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 * ARONA bias start-up and restart from enable, into the blocks that it feeds
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/arona_bias.spice
 .include ../spice/arona_dac.spice
 .include ../spice/arona_core.spice
 .include ../spice/arona_buffer.spice
+.include ../spice/arona_balun.spice
 .include ../spice/arona_replica.spice
 .include ../spice/arona_comparator.spice
 .include ../spice/arona_top.spice
@@ -29,13 +30,14 @@ VDD vdd 0 {vdd}
 IIREF vdd iref 10u
 RREXT rext 0 2k
 
-* bias, with an ammeter on every line
+* bias with DIFF low, with an ammeter on every line
 * Each ammeter reads its line's current as positive, whether the bias sinks or sources it.
-Xbias vdd 0 iref en b_inv b_m3 b_cas b_buf b_dac b_rep b_cmp b_test arona_bias
+Xbias vdd 0 iref en 0 b_inv b_m3 b_cas b_buf b_bal b_dac b_rep b_cmp b_test arona_bias
 Vm_inv ib_inv b_inv 0
 Vm_m3 ib_m3 b_m3 0
 Vm_cas b_cas ib_cas 0
 Vm_buf b_buf ib_buf 0
+Vm_bal b_bal ib_bal 0
 Vm_dac ib_dac b_dac 0
 Vm_rep b_rep ib_rep 0
 Vm_cmp b_cmp ib_cmp 0
@@ -45,16 +47,19 @@ Vm_test itest b_test 0
 Xdac vdd 0 ib_dac 0 0 0 0 vdd idac_core idac_rep arona_dac
 Xcore vdd 0 pad out idac_core ib_inv ib_m3 ib_cas arona_core
 Xbuf vdd 0 out rfout ib_buf arona_buffer
+Xbal vdd 0 out outp outn ib_bal 0 arona_balun
+XCMIXP outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCMIXN outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 Xrep vdd 0 idac_rep ib_rep itest 0 rext vrep vext arona_replica
 Xcmp vdd 0 vrep vext 0 0 ib_cmp cmp arona_comparator
 
 * wires between the blocks, as in the top level
-XWIRES 0 vrep vext out ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest idac_core idac_rep arona_wires
+XWIRES 0 vrep vext out ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib_cmp itest idac_core idac_rep outp outn arona_wires
 
 * analysis
 .control
 set num_threads=1
-save v(en) i(vm_inv) i(vm_m3) i(vm_cas) i(vm_buf) i(vm_dac) i(vm_rep) i(vm_cmp) i(vm_test)
+save v(en) i(vm_inv) i(vm_m3) i(vm_cas) i(vm_buf) i(vm_bal) i(vm_dac) i(vm_rep) i(vm_cmp) i(vm_test)
 tran 1n 4.6u 0 2n
 
 * find the enable edges at the pin
@@ -137,6 +142,10 @@ foreach line vm_inv vm_m3 vm_cas vm_buf vm_dac vm_rep vm_cmp vm_test
     let restart_last = in_restart
   end
 end
+
+* check that IB_BAL stays off with DIFF low, over the final window
+let bal_off_ua = mean(abs(i(vm_bal))*tail)/mean(tail)*1e6
+echo "bal_off_ua = $&bal_off_ua"
 
 * report each start and the worse of the two
 let first_us = (first_last - t_rise)*1e6

@@ -20,20 +20,48 @@ VS2 src2 0 0
 set num_threads=1
 set filetype=ascii
 ac dec 40 10meg 200meg
-write supply.raw v(p2)
+write supply.raw v(p2) v(out)
 quit
 .endc
 .end
 """
 
 
+def differential_deck(corner, code):
+    return bench.with_diff_high(deck(corner, code), corner, code,
+                                ("ARONA gain from VDD to the output\n", "ARONA gain from VDD to OUTP - OUTN, DIFF high\n"),
+                                ("write supply.raw v(p2) v(out)", "write supply.raw v(outp) v(outn)"))
+
+
+def rfout(plot):
+    return spice.vector(plot, "v(p2)")
+
+
+def core_output(plot):
+    return spice.vector(plot, "v(out)")
+
+
+def differential(plot):
+    return spice.vector(plot, "v(outp)") - spice.vector(plot, "v(outn)")
+
+
+def worst_gain(folder, output, what):
+    """The worst gain from VDD to an output from 10 to 200 MHz, printed with its frequency."""
+    plot = spice.read_raw(folder / "supply.raw")[0]
+    where, worst = measure.band_worst(spice.vector(plot, "frequency").real, measure.db20(output(plot)), 10e6, 200e6, "max")
+    print(f"worst supply gain to {what} {worst:.2f} dB at {where / 1e6:.1f} MHz", flush=True)
+    return worst
+
+
 def run(corner):
     code, folder = bench.run_calibrated(corner, "supply", ".ac from VDD", lambda code: deck(corner, code))
-    plot = spice.read_raw(folder / "supply.raw")[0]
-    gain = measure.db20(spice.vector(plot, "v(p2)"))
-    where, worst = measure.band_worst(spice.vector(plot, "frequency").real, gain, 10e6, 200e6, "max")
-    print(f"worst supply gain {worst:.2f} dB at {where / 1e6:.1f} MHz", flush=True)
-    return {"vdd_gain_max_db": worst, "code": code}
+    figures = {"vdd_gain_max_db": worst_gain(folder, rfout, "RFOUT"), "vdd_out_gain_max_db": worst_gain(folder, core_output, "OUT")}
+
+    # Run DIFF high on the same code, without a new calibration
+    folder = corner.folder / "differential"
+    print(f".ac from VDD at {corner.name}, DIFF high, code {code}", flush=True)
+    spice.run(differential_deck(corner, code), folder, "differential")
+    return figures | {"vdd_diff_gain_max_db": worst_gain(folder, differential, "OUTP - OUTN"), "code": code}
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 ARONA trim with mismatch, calibration then a 200 MHz tone
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../spice/arona_bias.spice
 .include ../spice/arona_dac.spice
 .include ../spice/arona_core.spice
 .include ../spice/arona_buffer.spice
+.include ../spice/arona_balun.spice
 .include ../spice/arona_replica.spice
 .include ../spice/arona_comparator.spice
 .include ../spice/arona_top.spice
@@ -22,16 +23,18 @@ RS1 src1 p1 50
 CB1 p1 pad 1n
 CPAD pad 0 150f
 
-* output port
+* output port and the mixer input on each differential output
 CB2 rfout p2 1n
 RS2 p2 0 50
+XCMIXP outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCMIXN outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * reference current and resistor
 IIREF vdd iref 10u
 RREXT rext 0 2k
 
 * device under test
-XTOP vdd 0 pad rfout iref rext clk en cal_done arona_top
+XTOP vdd 0 pad rfout outp outn iref rext clk en 0 cal_done arona_top
 CDONE cal_done 0 10f
 
 .tran 5p 4.5u 0 0.5n

@@ -133,6 +133,37 @@ def supply_plot(spec):
     return fig
 
 
+def differential_plot(spec):
+    """Differential gain, amplitude imbalance and phase error with DIFF high at every corner."""
+    fig, (gain_axes, imbalance_axes, phase_axes) = plt.subplots(3, 1, figsize=(6, 6.5), sharex=True)
+    for colour, corner in enumerate(CORNERS):
+        plot = spice.read_raw(spec / "sparams" / corner / "differential" / "mixer.raw")[0]
+        frequency = spice.vector(plot, "frequency").real / 1e9
+        positive, negative = spice.vector(plot, "v(outp)"), spice.vector(plot, "v(outn)")
+        style = {"color": f"C{colour}", "linewidth": 1}
+        gain_axes.semilogx(frequency, measure.differential_gain(positive, negative), label=corner, **style)
+        imbalance_axes.semilogx(frequency, measure.amplitude_imbalance(positive, negative), **style)
+        phase_axes.semilogx(frequency, measure.phase_error(positive, negative), **style)
+
+    for axes, limit in ((gain_axes, [14]), (imbalance_axes, [-1, 1]), (phase_axes, [-5, 5])):
+        axes.axvspan(0.1, 1.6, color="0.92")
+        axes.grid(True, which="both", linewidth=0.3)
+        for value in limit:
+            axes.axhline(value, color="k", linestyle=":")
+    gain_axes.set_ylabel("gain (dB)")
+    gain_axes.set_ylim(0, 25)
+    gain_axes.legend(loc="lower left", fontsize=8, ncol=2)
+    imbalance_axes.set_ylabel("imbalance (dB)")
+    imbalance_axes.set_ylim(-2, 2)
+    phase_axes.set_ylabel("phase error (deg)")
+    phase_axes.set_ylim(-20, 20)
+    phase_axes.set_xlabel("frequency (GHz)")
+    phase_axes.set_xlim(0.01, 10)
+    fig.suptitle(f"ARONA, DIFF high, OUTP and OUTN into 0.3 pF, {NETLIST}")
+    fig.tight_layout()
+    return fig
+
+
 def calibration_plot(spec, corner):
     """EN, the search and CAL_DONE from the whole-circuit transient."""
     plot = spice.read_raw(spec / "whole" / corner / "tones.raw")[0]
@@ -142,7 +173,7 @@ def calibration_plot(spec, corner):
     fig, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
     for offset, name in enumerate(("v(en)", "v(xtop.az)", "v(xtop.test)", "v(xtop.latch)", "v(cal_done)")):
         axes[0].plot(time, spice.vector(plot, name) / vdd + 1.2 * (4 - offset), linewidth=0.8)
-        axes[0].text(4.45, 1.2 * (4 - offset) + 0.2, name[2:-1].replace("xtop.", "").upper(), fontsize=7)
+        axes[0].text(4.25, 1.2 * (4 - offset) + 0.2, name[2:-1].replace("xtop.", "").upper(), fontsize=7)
     axes[0].set_yticks([])
     axes[1].step(time, code, where="post")
     axes[1].set_ylabel("code")
@@ -151,7 +182,7 @@ def calibration_plot(spec, corner):
     axes[2].plot(time, difference, linewidth=0.8)
     axes[2].set_ylabel("VREP - VEXT (mV)")
     axes[2].set_xlabel("time (us)")
-    axes[2].set_xlim(0, 4.5)
+    axes[2].set_xlim(0, 4.3)
     fig.suptitle(f"ARONA power-up calibration, {corner}, {NETLIST}")
     fig.tight_layout()
     return fig
@@ -168,6 +199,7 @@ def main():
             "rf_corners.png": rf_corners_plot(spec),
             "compression.png": compression_plot(spec),
             "supply.png": supply_plot(spec),
+            "differential.png": differential_plot(spec),
             "calibration_tt.png": calibration_plot(spec, "tt"),
         }
     except (spice.SimulationError, measure.MeasurementError) as error:

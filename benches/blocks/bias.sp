@@ -1,6 +1,6 @@
 * ARONA bias block testbench
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/arona_bias.spice
 
 * Trapezoidal integration leaves a slowly decaying error on the branch currents.
@@ -10,13 +10,14 @@
 Iref 0 iref 10u
 Ven en_src 0 pwl(0 0 500n 0 501n {vdd})
 Ren en_src en 1k
+Vdiff diff 0 pwl(0 0 2u 0 2.001u {vdd})
 
 * supply, with the loads on a supply of their own
 VDD vdd 0 {vdd}
 Vload vload 0 {vdd}
 
 * device under test
-Xbias vdd 0 iref en ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest arona_bias
+Xbias vdd 0 iref en diff ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib_cmp itest arona_bias
 
 * sink loads, PMOS diodes from the supply
 Vm_inv vload s_inv 0
@@ -26,7 +27,7 @@ XLm3 ib_m3 ib_m3 s_m3 vload sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=
 Vm_test vload s_test 0
 XLtest itest itest s_test vload sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ VDD - 0.75 V at 10 uA
 Vm_dac vload s_dac 0
-XLdac_0 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ DAC reference diode, 16 units
+XLdac_0 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ DAC reference diode, 13 units
 XLdac_1 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLdac_2 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLdac_3 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,13 +40,12 @@ XLdac_9 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 a
 XLdac_10 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLdac_11 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLdac_12 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLdac_13 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLdac_14 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLdac_15 ib_dac ib_dac s_dac vload sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source loads, NMOS diodes and stacks to ground
 Vm_buf s_buf 0 0
 XLbuf ib_buf ib_buf s_buf 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 0.71 V at 50 uA
+Vm_bal s_bal 0 0
+XLbal ib_bal ib_bal s_bal 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 0.71 V at 50 uA
 Vm_cmp s_cmp 0 0
 XLcmp ib_cmp ib_cmp s_cmp 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.70 V at 20 uA
 Vm_cas s_cas 0 0
@@ -58,12 +58,13 @@ XLrep2 m_rep m_rep s_rep 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 a
 * analysis
 .control
 set num_threads=1
-save i(vdd) v(en) i(vm_inv) i(vm_m3) i(vm_cas) i(vm_buf) i(vm_dac) i(vm_rep) i(vm_cmp) i(vm_test)
-tran 1n 2u 0 2n
+save i(vdd) v(en) v(diff) i(vm_inv) i(vm_m3) i(vm_cas) i(vm_buf) i(vm_bal) i(vm_dac) i(vm_rep) i(vm_cmp) i(vm_test)
+tran 1n 3u 0 2n
 linearize
 
 * measures
-* The linearized grid is 1 ns, so index 450 reads EN low and index 1900 EN high.
+* The linearized grid is 1 ns, so index 450 reads EN low, index 1900 EN high
+* with DIFF low and index 2900 both high.
 
 * output currents with EN high
 let i_inv_ua = i(vm_inv)[1900]*1e6
@@ -84,7 +85,7 @@ let idd_off_na = -i(vdd)[450]*1e9
 print idd_on_ua iq_ua idd_off_na
 
 * output currents with EN low
-let off_all = vector(8)
+let off_all = vector(9)
 let off_all[0] = abs(i(vm_inv)[450])
 let off_all[1] = abs(i(vm_m3)[450])
 let off_all[2] = abs(i(vm_cas)[450])
@@ -93,7 +94,21 @@ let off_all[4] = abs(i(vm_dac)[450])
 let off_all[5] = abs(i(vm_rep)[450])
 let off_all[6] = abs(i(vm_cmp)[450])
 let off_all[7] = abs(i(vm_test)[450])
+let off_all[8] = abs(i(vm_bal)[450])
 let ioff_max_na = vecmax(off_all)*1e9
 print ioff_max_na
+
+* IB_BAL and IB_BUF with DIFF
+let i_bal_ua = i(vm_bal)[2900]*1e6
+let i_buf_diff_na = abs(i(vm_buf)[2900])*1e9
+let i_bal_nodiff_na = abs(i(vm_bal)[1900])*1e9
+print i_bal_ua i_buf_diff_na i_bal_nodiff_na
+
+* IB_BAL with EN low and DIFF high, from the operating point at time 0
+let diff_level = v(diff)[2900]
+alter @vdiff[pwl] = [ 0 $&diff_level 1 $&diff_level ]
+op
+let i_bal_noen_na = abs(i(vm_bal))*1e9
+print i_bal_noen_na
 .endc
 .end

@@ -56,7 +56,14 @@ def top_level(folder):
 
 TOP = ROOT / "spice" / "arona_top.spice"
 DC_BLOCK, PAD = 1e-9, 150e-15
-WIRES = "XWIRES 0 vrep vext out ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest idac_core idac_rep arona_wires"
+WIRES = ("XWIRES 0 vrep vext out ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib_cmp itest idac_core idac_rep outp outn "
+         "arona_wires")
+
+# The following mixer's input, 0.3 pF of MIM to VSS on each output
+MIXER = """* mixer input on each output
+XCMIXP outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCMIXN outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+"""
 
 PORTS = f"""* ports: 50 ohm, DC block, pad
 RS1 src1 p1 50
@@ -64,6 +71,14 @@ CB1 p1 pad {DC_BLOCK:g}
 CPAD pad 0 {PAD:g}
 CB2 rfout p2 {DC_BLOCK:g}
 RS2 p2 src2 50
+"""
+
+# 50 ohm ports on the differential outputs, for the three-port run
+OUTPUT_PORTS = f"""* ports: 50 ohm on OUTP and OUTN through DC blocks
+CBP outp pp {DC_BLOCK:g}
+RSP pp srcp 50
+CBN outn pn {DC_BLOCK:g}
+RSN pn srcn 50
 """
 
 BENCH_PINS = """* reference current and resistor
@@ -88,9 +103,9 @@ RCLK clk_src clk 50
 VS2 src2 0 0
 {BENCH_PINS}
 * device under test
-XTOP vdd 0 pad rfout iref rext clk en cal_done arona_top
+XTOP vdd 0 pad rfout outp outn iref rext clk en 0 cal_done arona_top
 CDONE cal_done 0 10f
-
+{MIXER}
 .tran 0.2n 4.6u 0 1n
 .meas tran cal_done_s when v(cal_done)={corner.vdd / 2} rise=1
 {"".join(f".meas tran code{bit}_v find v(xtop.code{bit}) at=4.55u{chr(10)}" for bit in range(CODE_BITS))}.meas tran vrep_v find v(xtop.vrep) at=4.55u
@@ -135,24 +150,38 @@ def run_calibrated(corner, name, what, make_deck):
     return code, folder
 
 
-def rf_path(corner, code, supply="vdd"):
-    """Bias, DAC, core and buffer, with the calibrated code as five DC levels."""
+def rf_path(corner, code, supply="vdd", diff=False):
+    """Bias, DAC, core, buffer and balun, with the calibrated code as five DC levels and DIFF low or high.
+
+    DIFF is a source of its own (VDIFF), so a deck can also alter it between analyses.
+    """
     levels = "".join(f"VCODE{bit} code{bit} {supply if code >> bit & 1 else 0} 0\n" for bit in range(CODE_BITS))
     return f"""* calibrated code as DC levels, a high bit on the supply as a logic driver would hold it
 {levels}VEN en {supply} 0
+VDIFF diff 0 {corner.vdd if diff else 0}
 {BENCH_PINS}
 * RF path on transistors
-XBIAS {supply} 0 iref en ib_inv ib_m3 ib_cas ib_buf ib_dac ib_rep ib_cmp itest arona_bias
+XBIAS {supply} 0 iref en diff ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib_cmp itest arona_bias
 XDAC {supply} 0 ib_dac code0 code1 code2 code3 code4 idac_core idac_rep arona_dac
 XCORE {supply} 0 pad out idac_core ib_inv ib_m3 ib_cas arona_core
 XBUF {supply} 0 out rfout ib_buf arona_buffer
-* bias loads that the RF path leaves open
+XBAL {supply} 0 out outp outn ib_bal diff arona_balun
+{MIXER}* bias loads that the RF path leaves open
 XLREP {supply} 0 idac_rep ib_rep itest 0 rext vrep vext arona_replica
 XLCMP {supply} 0 vrep vext 0 0 ib_cmp cmp arona_comparator
 * wires between the blocks, as in the top level
 .include "{TOP}"
 {WIRES}
 """
+
+
+def with_diff_high(text, corner, code, *replacements):
+    """A deck of the RF path rewritten with DIFF high, and each (old, new) pair replaced exactly once."""
+    for old, new in ((rf_path(corner, code), rf_path(corner, code, diff=True)), *replacements):
+        if text.count(old) != 1:
+            raise spice.SimulationError(f"the deck holds {text.count(old)} copies of {old.splitlines()[0][:40]!r}, not one")
+        text = text.replace(old, new)
+    return text
 
 
 def port_bench(corner, device, sweep, osdi=None, pad=True):
