@@ -102,15 +102,12 @@ def shares_of(folder, differential):
     print(f"source resistor noise over 4 k T0 R: {', '.join(f'{value:.4f}' for value in reference)}", flush=True)
 
     # Sum each group's share of F - 1
-    groups = [*GROUPS, "balun", "rest"] if differential else [*GROUPS, "rest"]
-    shares = {group: np.zeros_like(frequency) for group in groups}
+    shares = {group: np.zeros_like(frequency) for group in [*GROUPS, "balun", "rest"]}
     members = {group: [] for group in shares}
     for key, power in powers.items():
         if key == SOURCE:
             continue
         group = group_of(key)
-        if group not in shares:
-            raise spice.SimulationError(f"{key} belongs to the {group} group, which this run cannot have")
         shares[group] += power / powers[SOURCE]
         members[group].append(key)
     absent = [member for group in GROUPS for member in GROUPS[group] if member not in members[group]]
