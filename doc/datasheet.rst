@@ -5,11 +5,12 @@ ARONA is an inductorless wideband low-noise amplifier for SKY130. It covers
 0.1 to 1.6 GHz from a single-ended 50 ohm port, cancels the noise of its
 matching device, and trims its own input match at power-up. It runs from a
 1.62 to 1.98 V supply that it can share with the die's digital logic, from
--40 to 85 C, and drives a 50 ohm output.
+-40 to 85 C, and drives either a 50 ohm output or, with DIFF high, a
+differential pair for a following on-chip mixer.
 
 You use it as a hard block: supply it, feed it a 10 uA reference current,
 a 2.00 kohm resistor and a 10 MHz clock, raise EN once the supply is up, and
-wait for CAL_DONE.
+wait for CAL_DONE. Set DIFF for the output you use.
 
 Block diagram
 -------------
@@ -19,11 +20,11 @@ Block diagram
  RFIN ──┬──── M1 (CG) ── M1c ── Y ──R1── VDD
         │ sink = 40·IDAC           │
         │                        Cc3 → M3 (PMOS, source on VDD)
-        ├── Ccn → M2n ┐            │
+        ├── Ccn → M2n ┐ (Ck from VDD)
         └── Ccp → M2p ┴─── OUT ────┴── RL ── CL ── VSS
-              (TOP fed by M2s, CP)  │
-                                  Ccb → source follower ── RFOUT
- IREF → bias (constant-gm core, mirrors) → IB_* ─┬→ core, buffer, comparator
+              (TOP fed by M2s, CP)  ├── Ccb → source follower ── RFOUT    (DIFF low)
+                                    └── switch, Cc → balun ──── OUTP, OUTN (DIFF high)
+ IREF → bias (constant-gm core, mirrors) → IB_* ─┬→ core, buffer, balun, comparator
                                                 └→ DAC ─ IDAC_CORE → core sink
                                                       └ IDAC_REP → replica ─┐
  REXT ──────────────────────────────────────────────────────────────────────┴→ comparator → search → CODE[4:0]
@@ -31,8 +32,11 @@ Block diagram
 A cascode common-gate stage (M1, M1c) sets the input resistance to about
 1/gm1. A current-reuse inverter (M2n, M2p) senses the input node, and a PMOS
 transconductor (M3) senses M1's drain. M1's channel noise appears in antiphase
-at its source and drain, so it cancels where both currents meet in RL. A source
-follower drives RFOUT. The 5-bit current DAC that biases M1 is set at power-up
+at its source and drain, so it cancels where both currents meet in RL. A
+0.1 pF capacitor from VDD to M2n's gate makes M2n cancel the supply ripple that
+the drains of M3 and M2s push into OUT. With DIFF low a source follower drives
+RFOUT; with DIFF high the follower is off and the balun, a PMOS split-load
+stage, drives OUTP from its source and OUTN from its drain. The 5-bit current DAC that biases M1 is set at power-up
 by a successive-approximation search, which compares a 1:40 replica of the
 input stage with the external resistor.
 
@@ -53,8 +57,13 @@ Pins
      - 50 ohm single-ended, through an external DC block
    * - RFOUT
      - output
-     - source follower at about 0.3 V DC, into 50 ohm through an external DC
-       block
+     - source follower at about 0.45 V DC, into 50 ohm through an external DC
+       block; driven while DIFF is low
+   * - OUTP, OUTN
+     - output
+     - differential output for a following mixer, driven while DIFF is high;
+       OUTP sits near 1.4 to 1.8 V and OUTN near 0.2 V, so the mixer's input
+       must be AC-coupled
    * - IREF
      - input
      - 10 uA reference current flowing into the pin
@@ -67,6 +76,9 @@ Pins
    * - EN
      - input
      - active high; low powers every bias down and resets the search
+   * - DIFF
+     - input
+     - 1.8 V CMOS; high selects OUTP and OUTN, low selects RFOUT
    * - CAL_DONE
      - output
      - high while the trimmed code is held
@@ -85,6 +97,8 @@ Operating conditions
      - -40 to 85 C
    * - Source and load
      - 50 ohm, each through a 1 nF DC block in the benches
+   * - Load on OUTP and OUTN
+     - the mixer's input, 0.3 pF to VSS on each side in the benches
    * - RFIN pad capacitance assumed
      - 150 fF
    * - Reference current IREF
@@ -104,7 +118,8 @@ bits. In each bit the comparator auto-zeroes on the replica and REXT, AZ falls,
 a 10 uA test current steps both, and the comparator decides. CAL_DONE rises 38
 cycles after EN (3.8 us at 10 MHz), the code is held, and the search stops its
 own clock. To calibrate again, pull EN low for at least 1 us and raise it;
-the search restarts from code 16.
+the search restarts from code 16. DIFF has no part in the calibration, so you
+may hold it high or low from power-up.
 
 .. image:: calibration_tt.png
 
@@ -114,16 +129,42 @@ comparator's input difference during the whole-circuit transient at tt
 sample at 2.55 us because CODE3 rises about 0.1 ns before CODE4 falls; the
 decision is not affected.
 
+Output modes
+------------
+
+DIFF selects the output. While DIFF is low, the bias block feeds the output
+buffer (IB_BUF), and the balun is off: its input switch is open, its gate is
+parked at VDD, IB_BAL is off, and it loads OUT with 38 fF. While DIFF is high,
+IB_BUF is off and the buffer draws no current, and IB_BAL (50 uA from the
+constant-gm core) biases the balun. The balun then draws about 9 mA, so the
+part takes 34.3 mW at tt against 31.5 mW with DIFF low.
+
+A mode change needs no calibration and keeps the code and CAL_DONE. The
+balun's 0.4 pF on OUT hardly reaches the input: Rin at 200 MHz is 49.6 ohm
+with DIFF low and 49.5 ohm with DIFF high at tt (``whole`` bench). After DIFF
+falls, allow 1 us before you use RFOUT, while the follower's bias comes back;
+after DIFF rises, the balun's gate settles with a time constant of 0.18 us.
+The ``whole`` bench checks at every corner that no code bit moves and that
+CAL_DONE stays high while DIFF falls and rises after calibration.
+
+OUTP and OUTN carry the same signal current in opposite directions, so their
+amplitudes match by construction (within 0.3 dB from 0.1 to 1.6 GHz) and their
+phase stays within 2 degrees of opposition. Their DC levels differ by about
+1.2 V, so couple the mixer's input through capacitors.
+
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/arona.toml``, run through
-``make test`` on 2026-12-23, at the five locked corners. The core and the
-output buffer are simulated from their drawn layouts as Magic extracts them
-(capacitance only), and the bias block, DAC, replica and comparator from their
-netlists with junction areas and estimated wire loads. Each figure is taken
-after the search has run on transistors at that corner. The model row compares
-the Verilog-A model with the same path.
+Every figure below comes from ``signoff run signoff/arona.toml``, run by
+``.ci/run`` through ``make test`` from a clean clone of commit 091e22f on
+2026-12-24, at the five locked corners. The core and the output buffer are
+simulated from their drawn layouts as Magic extracts them (capacitance only),
+and the bias block, DAC, balun, replica and comparator from their netlists with
+junction areas and estimated wire loads. Each figure is taken after the search
+has run on transistors at that corner. The model row compares the Verilog-A
+model with the same path.
+
+Single-ended mode, DIFF low, RFOUT into 50 ohm:
 
 .. list-table::
    :header-rows: 1
@@ -137,112 +178,238 @@ the Verilog-A model with the same path.
      - ff_hot
    * - S21, 0.1 to 1.6 GHz, min (dB)
      - 11 or more
-     - 15.04
-     - 14.43
-     - 15.53
-     - 15.04
-     - 13.27
+     - 15.46
+     - 14.96
+     - 16.27
+     - 15.23
+     - 13.52
    * - S11, 0.1 to 1.6 GHz, max (dB)
      - -7 or less
-     - -8.79
-     - -8.74
-     - -9.17
+     - -8.30
+     - -8.05
      - -8.49
-     - -8.28
+     - -8.11
+     - -7.92
    * - NF, 0.2 to 1.6 GHz, max (dB)
      - 5.0 or less
-     - 3.92
-     - 4.79
-     - 3.28
-     - 3.03
-     - 4.66
+     - 3.68
+     - 4.48
+     - 2.96
+     - 2.94
+     - 4.55
    * - input P1dB at 900 MHz (dBm)
      - -22 or more
-     - -19.19
-     - -20.20
-     - -20.55
-     - -18.57
-     - -18.92
+     - -18.82
+     - -19.92
+     - -20.02
+     - -18.20
+     - -18.46
    * - gain from VDD to RFOUT, 10 to 200 MHz, max (dB)
      - -10 or less
-     - -12.11
-     - -10.92
-     - -11.43
-     - -10.82
-     - -10.83
+     - -15.06
+     - -12.93
+     - -14.11
+     - -13.63
+     - -12.83
    * - Rollett K, 10 MHz to 10 GHz, min
      - 1 or more
-     - 19.8
-     - 24.5
-     - 20.6
-     - 17.3
-     - 21.5
+     - 19.7
+     - 24.4
+     - 20.5
+     - 17.5
+     - 21.3
    * - Rollett abs(Delta), 10 MHz to 10 GHz, max
      - 1 or less
      - 0.48
      - 0.47
      - 0.48
-     - 0.51
-     - 0.49
+     - 0.52
+     - 0.50
    * - Rin at 200 MHz after trim, whole circuit (ohm)
      - 42.5 to 57.5
-     - 49.0
-     - 48.4
-     - 49.1
-     - 50.2
-     - 49.9
+     - 49.6
+     - 48.7
+     - 48.8
+     - 50.1
+     - 50.1
    * - whole-circuit gain at 900 MHz (dB)
      - 11 or more
-     - 17.23
-     - 16.97
-     - 17.86
-     - 16.80
-     - 15.03
+     - 17.42
+     - 17.31
+     - 18.53
+     - 16.74
+     - 15.05
    * - supply power after calibration (mW)
      - 42 or less
-     - 29.07
+     - 31.51
      -
      -
      -
      -
    * - bias start-up from EN (us)
      - 1.0 or less
-     - 0.20
-     - 0.87
-     - 0.78
-     - 0.17
-     - 0.17
+     - 0.31
+     - 0.90
+     - 0.84
+     - 0.27
+     - 0.25
    * - model against transistors, S21 at 900 MHz (dB)
      - 1.0 or less
+     - 0.09
+     - 0.53
      - 0.05
-     - 0.18
-     - 0.01
-     - 0.06
      - 0.07
+     - 0.08
 
 Rin after trim over 20 fixed-seed mismatch samples at tt (``trim`` bench)
-lies between 45.2 and 50.8 ohm, against 42.5 to 57.5 ohm. The start-up row
-covers the first start from a VDD ramp and a restart after EN has been low
-for 1 us. The search logic passes its self-checking testbench and its reset
-test in Icarus with no failed check and no unknown output.
+lies between 45.9 and 52.1 ohm, mean 49.1 ohm, against 42.5 to 57.5 ohm. The
+start-up row covers the first start from a VDD ramp and a restart after EN
+has been low for 1 us. The search logic passes its self-checking testbench and
+its reset test in Icarus with no failed check and no unknown output.
 
-Two stretch goals are missed: S11 of -10 dB or less (worst -8.28 dB at
-ff_hot) and NF of 4.5 dB or less (worst 4.79 dB at ss_hot, at 1.6 GHz). The
-input capacitance of the L = 0.2 um inverter, with its Miller multiplication,
-limits S11 at the top of the band.
+Differential mode, DIFF high, OUTP and OUTN each into 0.3 pF of MIM to VSS,
+the same code. The gains are voltage gains from the available source voltage
+(half the 50 ohm source's open-circuit voltage); K and abs(Delta) are those of
+the mixed-mode two-port from RFIN to OUTP - OUTN of a three-port run with
+50 ohm ports. The whole-circuit rows come from one transient a corner that
+powers up with DIFF high, calibrates, measures, drops DIFF for 1 us and
+raises it again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - gain to OUTP - OUTN, 0.1 to 1.6 GHz, min (dB)
+     - 14 or more
+     - 16.62
+     - 16.07
+     - 16.97
+     - 16.28
+     - 14.64
+   * - amplitude imbalance, 0.1 to 1.6 GHz, max (dB)
+     - 1 or less
+     - 0.18
+     - 0.30
+     - 0.27
+     - 0.10
+     - 0.11
+   * - phase error, 0.1 to 1.6 GHz, max (degrees)
+     - 5 or less
+     - 0.72
+     - 1.79
+     - 1.71
+     - 0.15
+     - 0.70
+   * - S11, 0.1 to 1.6 GHz, max (dB)
+     - -7 or less
+     - -9.18
+     - -8.87
+     - -9.60
+     - -8.96
+     - -8.55
+   * - NF on OUTP - OUTN, 0.2 to 1.6 GHz, max (dB)
+     - 5.0 or less
+     - 3.77
+     - 4.65
+     - 3.07
+     - 3.01
+     - 4.68
+   * - input P1dB at 900 MHz (dBm)
+     - -22 or more
+     - -19.03
+     - -19.53
+     - -20.35
+     - -18.66
+     - -18.22
+   * - gain from VDD to OUTP - OUTN, 10 to 200 MHz, max (dB)
+     - -10 or less
+     - -16.24
+     - -11.94
+     - -13.52
+     - -16.54
+     - -13.56
+   * - Rollett K of the mixed-mode two-port, min
+     - 1 or more
+     - 60.0
+     - 71.8
+     - 64.3
+     - 56.7
+     - 68.5
+   * - Rollett abs(Delta) of the mixed-mode two-port, max
+     - 1 or less
+     - 0.55
+     - 0.57
+     - 0.57
+     - 0.56
+     - 0.56
+   * - Rin at 200 MHz after trim, DIFF high from power-up (ohm)
+     - 42.5 to 57.5
+     - 49.5
+     - 48.6
+     - 47.9
+     - 50.0
+     - 50.0
+   * - whole-circuit gain to OUTP - OUTN at 900 MHz (dB)
+     - 14 or more
+     - 19.20
+     - 19.27
+     - 20.20
+     - 18.51
+     - 16.70
+   * - code bits moved while DIFF fell and rose
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CAL_DONE drops while DIFF fell and rose
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply power after calibration, DIFF high (mW)
+     - 42 or less
+     - 34.27
+     -
+     -
+     -
+     -
+
+Two stretch goals are missed in each mode: S11 of -10 dB or less (worst
+-7.92 dB single-ended and -8.55 dB differential, at
+ff_hot) and NF of 4.5 dB or less (worst 4.55 dB and
+4.68 dB at ff_hot, at 1.6 GHz). The input capacitance of the
+inverter, with its Miller multiplication, limits S11 at the top of the band,
+and the design notes give the three attempts on the core's margin.
 
 .. image:: rf_corners.png
+
+.. image:: differential.png
 
 .. image:: compression.png
 
 .. image:: supply.png
 
+The supply plot shows the single-ended output. The ``supply`` bench also
+prints the gain from VDD to the core's OUT node: at most -11.69 dB at ss_hot,
+-15.75, -13.39, -15.85 and -14.02 dB at tt, ss_cold, ff_cold and ff_hot.
+
 Calibration codes and the match before calibration
 ---------------------------------------------------
 
 The search lands on a code from 0 to 31. Before calibration, at the reset code
-16, the match is already usable, and the trim moves Rin to within 1.6 ohm
-of 50 ohm at every corner (``sparams`` bench, ``s11_reset_max_db``).
+16, the match is already usable, and the trim moves Rin to within 1.3 ohm
+of 50 ohm at every corner (``sparams`` bench, ``s11_reset_max_db``). One code
+is 1.23 uA of IDAC, from 2.9% of the current at code 5 to 1.3% at code 26.
 
 .. list-table::
    :header-rows: 1
@@ -253,35 +420,35 @@ of 50 ohm at every corner (``sparams`` bench, ``s11_reset_max_db``).
      - S11 after calibration, worst in band
      - Rin after calibration
    * - tt
-     - 15
-     - -8.76 dB
-     - -8.79 dB
-     - 49.0 ohm
+     - 13
+     - -8.22 dB
+     - -8.30 dB
+     - 49.6 ohm
    * - ss_hot
-     - 26
-     - -9.12 dB
-     - -8.74 dB
-     - 48.4 ohm
+     - 23
+     - -8.38 dB
+     - -8.05 dB
+     - 48.7 ohm
    * - ss_cold
      - 8
-     - -8.75 dB
-     - -9.17 dB
-     - 49.1 ohm
+     - -8.06 dB
+     - -8.49 dB
+     - 48.8 ohm
    * - ff_cold
      - 7
-     - -8.15 dB
-     - -8.49 dB
-     - 50.2 ohm
+     - -7.80 dB
+     - -8.11 dB
+     - 50.1 ohm
    * - ff_hot
-     - 24
-     - -8.40 dB
-     - -8.28 dB
-     - 49.9 ohm
+     - 21
+     - -8.00 dB
+     - -7.92 dB
+     - 50.1 ohm
 
 The worst S11 in the band lies at 1.6 GHz, where the input capacitance
 dominates, so the trim of Rin shows most at the bottom of the band: S11 at
-200 MHz is -22.0 dB after calibration at tt (``model`` bench, whole RF path
-with the extracted core and buffer).
+200 MHz is -22.0 dB after calibration at tt (``sparams`` bench, extracted
+core and buffer).
 
 Noise cancelling
 ----------------
@@ -289,7 +456,8 @@ Noise cancelling
 The table gives each device group's share of F - 1 at 0.9 GHz, from
 ``make noise-shares`` on the schematic netlists (device names do not survive
 extraction). M1, which would dominate a plain common-gate input, contributes
-at most 0.066 of F - 1, so its noise cancels at every corner.
+at most 0.034 of F - 1, so its noise cancels at every corner. With DIFF
+high the balun adds its own share, and the buffer's small share goes.
 
 .. list-table::
    :header-rows: 1
@@ -301,47 +469,59 @@ at most 0.066 of F - 1, so its noise cancels at every corner.
      - ff_cold
      - ff_hot
    * - M1
-     - 0.021
-     - 0.066
-     - 0.024
+     - 0.002
+     - 0.034
+     - 0.007
      - 0.004
-     - 0.012
+     - 0.001
    * - M2n
-     - 0.366
-     - 0.489
-     - 0.270
-     - 0.250
-     - 0.524
+     - 0.386
+     - 0.508
+     - 0.269
+     - 0.280
+     - 0.581
    * - M2p
-     - 0.086
-     - 0.118
-     - 0.065
-     - 0.057
-     - 0.126
+     - 0.087
+     - 0.117
+     - 0.060
+     - 0.062
+     - 0.137
    * - M3
-     - 0.061
-     - 0.080
-     - 0.044
-     - 0.047
-     - 0.092
+     - 0.058
+     - 0.073
+     - 0.038
+     - 0.048
+     - 0.100
    * - M1 sink and its bias
      - 0.283
-     - 0.293
-     - 0.198
-     - 0.242
+     - 0.289
+     - 0.199
+     - 0.243
      - 0.362
    * - R1
-     - 0.206
-     - 0.246
-     - 0.152
-     - 0.167
-     - 0.258
-   * - NF at 0.9 GHz (schematic)
-     - 3.20 dB
-     - 3.76 dB
-     - 2.55 dB
-     - 2.59 dB
-     - 3.94 dB
+     - 0.186
+     - 0.233
+     - 0.142
+     - 0.142
+     - 0.223
+   * - balun, DIFF high
+     - 0.044
+     - 0.069
+     - 0.029
+     - 0.031
+     - 0.091
+   * - NF at 0.9 GHz (schematic), DIFF low
+     - 3.15 dB
+     - 3.68 dB
+     - 2.44 dB
+     - 2.62 dB
+     - 4.00 dB
+   * - NF at 0.9 GHz (schematic), DIFF high
+     - 3.19 dB
+     - 3.74 dB
+     - 2.48 dB
+     - 2.65 dB
+     - 4.06 dB
 
 The noise of the clocked search and comparator is not included: ngspice has
 no periodic noise analysis, and the search stops its clock once CAL_DONE is
@@ -396,50 +576,50 @@ there shows as a model error.
      - vnoise (nV/rtHz)
      - inoise (pA/rtHz)
    * - tt
-     - 20.16
-     - 1814
-     - 25.0
-     - 1089
-     - 1.28
-     - 12.0
-     - 0.378
-     - 9.74
-   * - ss_hot
-     - 20.46
-     - 1948
-     - 24.0
-     - 1021
-     - 1.02
-     - 14.2
-     - 0.482
-     - 5.83
-   * - ss_cold
-     - 20.07
-     - 1806
-     - 29.8
-     - 1279
-     - 1.01
-     - 12.6
+     - 19.88
+     - 1887
+     - 20.2
+     - 1042
+     - 1.54
+     - 11.9
      - 0.340
-     - 7.19
+     - 11.52
+   * - ss_hot
+     - 18.40
+     - 2077
+     - 16.0
+     - 865
+     - 1.29
+     - 14.2
+     - 0.498
+     - 8.22
+   * - ss_cold
+     - 19.79
+     - 2022
+     - 21.8
+     - 1232
+     - 1.23
+     - 12.6
+     - 0.305
+     - 8.56
    * - ff_cold
      - 19.79
-     - 1783
-     - 20.0
-     - 1096
-     - 1.76
-     - 9.7
-     - 0.294
-     - 10.53
+     - 1830
+     - 16.2
+     - 1052
+     - 2.09
+     - 9.6
+     - 0.265
+     - 11.87
    * - ff_hot
-     - 19.76
-     - 1823
-     - 18.0
-     - 805
-     - 1.72
+     - 19.67
+     - 1860
+     - 14.5
+     - 768
+     - 2.04
      - 11.1
-     - 0.436
-     - 12.10
+     - 0.410
+     - 13.84
 
 cout came out at 0 fF at every corner, because the follower's output looks
 slightly inductive over the band. The model's errors against the transistors
@@ -454,33 +634,39 @@ are given in model minus transistors:
      - S11 error at 0.2 / 0.9 / 1.6 GHz
      - NF error at 0.2 / 0.9 / 1.6 GHz
    * - tt
-     - 17.82 dB
-     - 0.05 dB
-     - -1.19 / -0.54 / -0.07 dB
-     - 0.00 / 0.03 / -0.12 dB
+     - 17.90 dB
+     - 0.09 dB
+     - -0.89 / -0.42 / -0.03 dB
+     - -0.09 / -0.01 / -0.06 dB
    * - ss_hot
-     - 17.76 dB
-     - -0.18 dB
-     - -1.37 / -0.41 / 0.25 dB
-     - 0.12 / 0.14 / -0.03 dB
+     - 17.92 dB
+     - -0.53 dB
+     - 0.22 / -0.00 / 0.57 dB
+     - 0.20 / 0.33 / 0.39 dB
    * - ss_cold
-     - 18.80 dB
-     - 0.01 dB
-     - -1.64 / -0.68 / -0.07 dB
-     - 0.04 / 0.04 / -0.13 dB
+     - 19.20 dB
+     - -0.05 dB
+     - -0.94 / -0.23 / 0.32 dB
+     - -0.07 / 0.01 / -0.01 dB
    * - ff_cold
-     - 17.25 dB
-     - 0.06 dB
-     - -0.83 / -0.40 / -0.07 dB
-     - -0.07 / 0.01 / -0.06 dB
-   * - ff_hot
-     - 15.53 dB
+     - 17.12 dB
      - 0.07 dB
-     - -0.81 / -0.37 / -0.02 dB
-     - -0.05 / 0.02 / -0.10 dB
+     - -0.60 / -0.31 / -0.04 dB
+     - -0.12 / -0.01 / -0.03 dB
+   * - ff_hot
+     - 15.46 dB
+     - 0.08 dB
+     - -0.58 / -0.28 / -0.01 dB
+     - -0.13 / -0.01 / -0.05 dB
 
 The S11 errors are largest at 200 MHz, where S11 is near -22 dB and a
-fraction of an ohm moves it by a decibel.
+fraction of an ohm moves it by a decibel. The fit does not hold the balun,
+which loads OUT with 38 fF while it is off. At ss_hot the model sits 0.53 dB
+below the path at 900 MHz and its input conductance (18.4 mS) is below the
+path's (Rin 48.7 ohm in the ``whole`` bench). The sink runs below
+saturation at that corner's calibrated current (see the design notes), which
+may make the block-alone fit with ideal bias currents sensitive; this was not
+investigated further, and the row holds with 0.47 dB to spare.
 
 Records on the model
 ~~~~~~~~~~~~~~~~~~~~
@@ -495,7 +681,7 @@ that it extrapolates one pole, so trust it up to about 2 GHz. It is linear and
 has no S12, so it says nothing about compression or stability.
 
 The table below is the output of ``make touchstone STUDY_JOBS=5`` on
-2026-12-23, in the bench's ports.
+2026-12-24, in the bench's ports, with DIFF low.
 
 .. list-table::
    :header-rows: 1
@@ -507,35 +693,35 @@ The table below is the output of ``make touchstone STUDY_JOBS=5`` on
      - S11 max, 0.1 to 1.6 GHz
      - NF at 0.2 / 0.9 / 1.6 GHz
    * - tt
-     - 15
-     - 20.4 / 17.9 / 14.4 / -3.4 dB
-     - 1.06 GHz
-     - -8.9 dB
-     - 3.06 / 3.34 / 3.82 dB
+     - 13
+     - 20.0 / 18.0 / 14.9 / -3.0 dB
+     - 1.19 GHz
+     - -8.3 dB
+     - 3.00 / 3.22 / 3.63 dB
    * - ss_hot
-     - 26
-     - 20.9 / 17.6 / 13.5 / -5.0 dB
-     - 0.89 GHz
-     - -8.5 dB
-     - 3.24 / 3.71 / 4.48 dB
+     - 23
+     - 19.9 / 17.4 / 13.8 / -5.8 dB
+     - 1.00 GHz
+     - -7.5 dB
+     - 3.36 / 3.80 / 4.59 dB
    * - ss_cold
      - 8
-     - 22.1 / 18.8 / 14.8 / -3.0 dB
-     - 0.89 GHz
-     - -9.2 dB
-     - 2.97 / 3.21 / 3.62 dB
+     - 21.9 / 19.1 / 15.5 / -2.9 dB
+     - 1.00 GHz
+     - -8.2 dB
+     - 2.85 / 3.06 / 3.44 dB
    * - ff_cold
      - 7
-     - 19.0 / 17.3 / 14.6 / -2.9 dB
-     - 1.33 GHz
-     - -8.6 dB
-     - 3.03 / 3.17 / 3.46 dB
+     - 18.6 / 17.2 / 14.9 / -2.7 dB
+     - 1.41 GHz
+     - -8.2 dB
+     - 3.06 / 3.17 / 3.40 dB
    * - ff_hot
-     - 24
-     - 17.3 / 15.6 / 12.9 / -5.2 dB
-     - 1.26 GHz
-     - -8.3 dB
-     - 3.43 / 3.72 / 4.25 dB
+     - 21
+     - 16.9 / 15.5 / 13.2 / -5.0 dB
+     - 1.41 GHz
+     - -7.9 dB
+     - 3.49 / 3.72 / 4.19 dB
 
 .. image:: model_corners.png
 
@@ -564,8 +750,8 @@ The core and the output buffer are drawn by ``make layout`` and pass DRC
      - 161 cells, no DRC or antenna violation, setup slack 47.6 ns and hold
        slack 0.19 ns over the slow and fast corners with a 5% derate
 
-The bias block, DAC, replica and comparator are not drawn yet, so the total
-area of the IP is not given.
+The bias block, DAC, replica, comparator and balun are not drawn yet, so the
+total area of the IP is not given.
 
 .. image:: core_layout.png
 
@@ -576,18 +762,20 @@ Crossings and mismatch
 
 Every RF bench and the whole bench were run once at the crossings of the
 supply, temperature and resistor ranges (``make crossings``), with the core
-and buffer extracted and the other blocks as schematics. Every row is
-met there. The thinnest margin is the gain from VDD to RFOUT at ff, 1.98 V,
--40 C and high R, -10.31 dB against -10 dB. The trim was run over 20 mismatch
-samples at each hot corner (``make mismatch``, extracted core and buffer): Rin stays between 45.5 and
-50.4 ohm at ss_hot and between 46.3 and 51.6 ohm at ff_hot. The design notes
+and buffer extracted and the other blocks as schematics. Every row of both
+modes is met there. The thinnest margin is the differential gain at ss,
+1.62 V, 85 C and low R, 14.57 dB against 14 dB. The trim was run over 20
+mismatch samples at ss_hot, ff_hot and ff_cold (``make mismatch``, extracted
+core and buffer): Rin stays between 45.5 and 54.7 ohm, and every sample ends
+between codes 4 and 29, at least two codes from either end. The design notes
 give both tables in full.
 
 Limitations
 -----------
 
-- The output is single-ended. A differential output for a following mixer is
-  not provided.
+- OUTP and OUTN sit about 1.2 V apart in DC, so the following mixer must be
+  AC-coupled. The balun is a schematic; its layout is not drawn yet.
+- The Verilog-A model describes the single-ended path only.
 - The substrate is an ideal VSS in every bench, so noise that the digital
   logic injects into the substrate is not modelled.
 - The wire loads between the blocks are estimates, because only the core and

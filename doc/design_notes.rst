@@ -107,17 +107,18 @@ Gain and headroom at ff_hot
 
    The core now has M2n and M2p at L = 0.2 um, a 25 kohm resistor from TOP
    into G2N that holds OUT about 0.2 V below the VGS of M2n, the M2p gate on
-   VSS, and M3 at L = 0.16 um. On the sign-off run of ``.ci/run``, with the
-   core and buffer extracted, the worst figures are S21 13.27 dB (ff_hot),
+   VSS, and M3 at L = 0.16 um. On the third landing's sign-off run of
+   ``.ci/run``, with the core and buffer extracted, the worst figures were S21 13.27 dB (ff_hot),
    NF 4.79 dB (ss_hot), P1dB -20.55 dBm (ss_cold) and supply gain -10.82 dB
    (ff_cold), against 12.3 dB and 4.60 dB for S21 and NF on the first
-   landing's schematic. The schematic that matches the drawing gives NF
+   landing's schematic. The schematic that matched that drawing gave NF
    4.38 dB at ss_hot (``make noise-shares``), so extraction adds about
    0.4 dB, most of it through the bottom-plate parasitics of the coupling
-   MIMs. The NF stretch row of 4.5 dB is met on the schematic and missed by
+   MIMs. The NF stretch row of 4.5 dB was met on the schematic and missed by
    0.29 dB extracted. M2n's own noise is the largest share at ss_hot (see
    "Noise shares"), and a larger gm2 needs more current through M2s, which
-   has no headroom left at 1.62 V.
+   has no headroom left at 1.62 V. The next section takes the margin
+   further.
 
 Start-up into the real loads
    With the real blocks as loads, IB_CAS took 2.6 to 2.9 us to settle at ss
@@ -134,6 +135,277 @@ Start-up into the real loads
    is low for 1 us, is 0.87 us at ss_hot and 0.17 to 0.78 us at the other
    corners (``startup`` in the sign-off run of ``.ci/run``, extracted core
    and buffer).
+
+Core margin for the differential mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A stage behind OUT inherits the core's margins, so the core was reworked
+before the balun went in. The targets, on the extracted core at the five
+locked corners and the three crossings, were NF at most 4.5 dB, the gain
+from VDD to OUT 3 dB lower than the third landing's, input P1dB at least
+-21 dBm, S21 at least 13 dB, S11 toward -10 dB, and at most 32 mW at tt in
+the single-ended mode.
+
+Where the noise and the ripple come from
+   At ss_hot and 1.6 GHz the gain to OUT had fallen 6 dB from its 100 MHz
+   value. The input node loses 1.8 dB, because the Miller capacitance of
+   M2n and M2p (about 1 pF of RFIN's 1.55 pF) and the phase lag of the
+   inverter's gain add a shunt conductance, and the pole at Y (about
+   1.6 GHz) takes the M3 path down. A 40 fF load on G3 or a 30 fF load on
+   Y cost 0.14 to 0.18 dB of NF at 1.6 GHz in hand runs of the schematic
+   with estimated layout parasitics; the same load on OUT cost nothing.
+   The gain from VDD to OUT peaks at 10 MHz. At ss_hot half of it is the
+   drain conductance of M3 and its gate tracking Y through Cc3 at only
+   0.964, and half is M2s's drain conductance reaching OUT through TOP and
+   M2p; at ff, 1.98 V, -40 C, R high it is mostly M3. RL hardly matters,
+   because the drains and CL (133 ohm at 10 MHz) set OUT's impedance there.
+
+The attempts below were chosen from hand sweeps of the schematic with
+estimated layout parasitics (scratch runs, not kept) and then run with
+``signoff sim benches/crossings.toml sparams noise supply --schematic``
+at all eight corners and ``compression`` at ss_hot, ss_cold and ff_hot, each
+on a copy of the project with the attempt's netlists. A schematic run
+prints about 0.3 dB less NF and 1 dB more S21 than the extracted core. The
+supply column is the gain from VDD to RFOUT, which these runs print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - S21 min
+     - S11 max
+     - NF max
+     - VDD to RFOUT
+     - P1dB
+   * - third landing, schematic
+     - 14.50 dB (ff_hot)
+     - -8.61 dB
+     - 4.39 dB (ss_hot, R low)
+     - -10.82 dB (ff_cold, R high)
+     - -21.62 dBm (ss_cold)
+   * - 1: M3 at 105 um and M3/210, RFOUT at 0.45 V
+     - 14.73 dB
+     - -8.39 dB
+     - 4.30 dB (ff_hot)
+     - -11.46 dB (ff_cold, R high)
+     - -21.21 dBm
+   * - 2: as 1, M1c with 2 um fingers, Rcas 5.1 kohm
+     - 14.83 dB
+     - -8.34 dB
+     - 4.25 dB (ff_hot)
+     - -11.22 dB (ss_hot)
+     - -21.30 dBm
+   * - 3: as 2, ripple cancellation XCk
+     - 14.74 dB
+     - -8.02 dB
+     - 4.29 dB (ff_hot)
+     - -13.01 dB (ss_hot)
+     - -21.22 dBm
+   * - 3, extracted (``sparams noise supply compression`` at eight corners)
+     - 13.62 dB (ff_hot)
+     - -7.84 dB (ss_hot, R low)
+     - 4.52 dB (ff_hot)
+     - -12.67 dB (ss_hot)
+     - -20.28 dBm (ss_cold)
+
+1. M3 at 37 to 40 uA/um. A narrower M3 with more current (W = 105 um
+   instead of 160 um, mirror ratio 210 instead of 150) puts less gate and
+   Miller capacitance on Y and has less drain conductance. The larger
+   gm3·R1 over-cancels M1 a little more, which lowers the share of M2n.
+   In the same step RFOUT moved from 0.3 to 0.45 V (Rb of 9 kohm), because
+   the buffer's sink left saturation on the negative swing: the buffer alone
+   compressed by 0.4 dB at -22 dBm at ss_cold, and P1dB was -21.9 dBm with
+   the new M3 before the change and -20.5 dBm after it, in hand runs.
+2. M1c with 2 um fingers. Its drain capacitance on Y falls by a third. Its
+   larger VGS pulled D1 down until M1 left saturation at code 31 at ss_hot,
+   so Rcas went from 3.9 to 5.1 kohm, which puts the cascode gate 0.2 V
+   above M1's gate; the replica's M1cr and Rcas follow.
+3. Ripple cancellation. XCk, 0.1 pF of MIM from VDD to G2N, makes M2n sink
+   the ripple current that M3 and M2s push into OUT. It lowered the supply
+   gain by 1.8 dB at ss_hot and by 2 to 4 dB elsewhere, and costs 0.07 pF on
+   RFIN (S11 0.3 dB) and about 0.04 dB of NF. Other ways of reaching 3 dB
+   were tried by hand and set aside: M3 at L = 0.2 or 0.25 um lowered the
+   supply gain but added 0.2 to 1 dB of NF, a second CL of 60 pF gave 0.8
+   to 1.3 dB for about 12,000 um^2, M2s at L = 0.7 um gave 0.5 dB more for
+   40% more area, and a capacitor from VDD to G3 cannot raise G3's tracking
+   above one and only loaded Y.
+
+The core keeps attempt 3 with one trim: M3's mirror ratio is 195
+(M3d W = 0.54 um), which brings the single-ended power at tt from 32.0 to
+31.5 mW. Against the targets, on the extracted core in the sign-off run of
+``.ci/run`` (commit 091e22f) and ``make crossings`` (see "Crossings"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Third landing
+     - Now
+     - Verdict
+   * - NF at most 4.5 dB
+     - 4.79 dB (ss_hot)
+     - 4.55 dB (ff_hot, and ss, 85 C, R low)
+     - missed after three attempts; best 4.52 dB extracted (attempt 3 before M3's trim to M3/195)
+   * - Gain from VDD to OUT 3 dB lower
+     - -8.66 dB (ss_hot)
+     - -11.69 dB (ss_hot)
+     - met, 3.0 dB lower
+   * - Input P1dB at least -21 dBm
+     - -20.55 dBm (ss_cold)
+     - -20.02 dBm (ss_cold)
+     - met
+   * - S21 at least 13 dB
+     - 13.27 dB (ff_hot)
+     - 13.52 dB (ff_hot)
+     - met
+   * - S11 toward -10 dB
+     - -8.28 dB (ff_hot)
+     - -7.90 dB (ss, 85 C, R low)
+     - missed, moved away from -10 dB (below)
+   * - Power at tt at most 32 mW
+     - 29.1 mW
+     - 31.5 mW
+     - met
+
+The third landing's gain from VDD to OUT was measured on a copy of that
+landing whose ``supply`` bench also prints v(OUT)
+(``signoff sim benches/crossings.toml supply`` at the eight corners): -8.66 dB
+at ss_hot and -9.64 dB at ff, 1.98 V, -40 C, R high. The -7.3 dB that the
+plan estimated for that crossing was the RFOUT figure plus the follower's
+3 dB, but part of RFOUT's ripple comes from the buffer itself.
+
+The block benches of the changed blocks at tt (``make blocks``, schematic)
+print:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block bench
+     - Figures
+   * - ``core.sp``
+     - 17.5 mA; gm of M1 18.7 mS, M2n 68.1 mS, M2p 24.2 mS, M3 15.7 mS; OUT
+       at 0.48 V, TOP at 1.19 V
+   * - ``buffer.sp``
+     - 7.70 mA, RFOUT at 0.451 V
+   * - ``balun.sp``
+     - 9.28 mA; gain -0.45 dB at 0.1, 0.9 and 1.6 GHz; imbalance -0.18 dB
+       and phase error -0.77 degrees at 1.6 GHz; R_n 66 to 67 ohm; 390 fF on
+       IN while on, 37.7 fF while off, and 0.2 nA
+   * - ``dac.sp``
+     - 14.75 to 52.66 uA on IDAC_CORE, LSB 1.223 uA, largest DNL 0.004 LSB
+
+On the drawn blocks alone, ``signoff run signoff/arona_core.toml`` gives a
+core gain from RFIN to OUT of 18.96 dB at ff_hot (at least 17.6 dB), and
+``signoff/arona_buffer.toml`` a buffer gain of -3.15 dB at ss_hot (at least
+-4.15 dB), in the sign-off of ``.ci/run``.
+
+S11 moved away from the stretch row. Every step that lowers NF at
+1.6 GHz here (more M3 current, a faster Y) raises the inverter's gain and
+so its Miller capacitance on RFIN, and XCk adds its own 0.07 pF. Smaller
+coupling capacitors (4 pF instead of 5 pF) or a narrower M2n gave S11 back
+(-8.45 to -8.8 dB) for 0.1 to 0.2 dB of NF in hand runs, so the NF row
+was given priority.
+
+Sink out of saturation at ss_hot
+   At ss_hot and the top codes the sink Ms has 0.15 V across it against a
+   VDSAT of 0.21 V, so the 40:1 ratio of the sink falls to 0.94 at
+   46 uA. The replica's sink, which also carries ITEST/2, leaves
+   saturation earlier, from about 35 uA. The search closes the loop round
+   both, and every corner and mismatch sample lands inside the Rin window,
+   but this is a likely part of why the mean Rin at ss_hot sits 3% below
+   50 ohm. It is not fixed here: more headroom for the sink needs RFIN
+   higher, and with it less room for M1 and M1c under R1.
+
+Balun
+~~~~~
+
+The balun (``spice/arona_balun.spice``) turns OUT into OUTP and OUTN for
+a following mixer while DIFF is high. It is a split-load phase splitter:
+one PMOS XM (36 units of 10/0.18 um) with 25 ohm from VDD to its source
+(OUTP) and 25 ohm from its drain (OUTN) to VSS. The same current flows
+in both loads, so the amplitude balance comes from the topology, and with
+gm·R near one VDD ripple reaches both outputs alike. An lvt NMOS switch
+(W = 70 um, on with DIFF) connects OUT to a 7.2 pF coupling MIM, so the
+balun loads OUT with 38 fF while it is off; a minimum PMOS parks the gate at
+VDD. The gate is biased through 25 kohm from a replica unit of XM at 1/36
+of its current, fed from IB_BAL (50 uA into the pin) through an NMOS
+mirror. A 0.5 pF MIM on OUTP matches its time constant to OUTN's.
+
+The plan's default, an undegenerated NMOS pair driven at one gate, did not
+fit the dynamic range within 11 mA: with a 10 mA tail and 35 mS it gave
+R_n = 126 ohm and 1 dB compression near 0.3 V at OUT, and R_n of 100 ohm
+needs gm of at least 42 mS (the kit's gamma came out near 1.25), which with
+a 0.4 V peak input swings about 17 mA. The split-load stage is the plan's
+alternative, a follower and an inverting stage, in one device. The
+outputs sit at different DC levels (OUTP about 1.4 to 1.8 V, OUTN about
+0.15 to 0.25 V), so the mixer's input must be AC-coupled.
+
+Hand budget, checked on the block with a 100 ohm and 0.9 pF source on IN
+(``benches/blocks/balun.sp`` and runs of that bench at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - Design
+   * - Input noise resistance
+     - at most 100 ohm
+     - 88 ohm at ss_hot: XM 43% (gm 38.8 mS), the drain resistor 31%, the
+       input switch 25% (27 ohm there), so R_n is about
+       (gamma/gm + R_D + R_on)/G^2 and adds 0.13 to F - 1
+   * - 1 dB compression at OUT
+     - at least 0.4 V peak
+     - beyond 0.44 V at every corner (0.3 to 0.7 dB of drop there); each
+       output swings 0.19 V, 7.8 mA in 25 ohm and 1 mA in 0.8 pF against
+       8.1 mA of bias at ss_hot, and only one half-cycle nears cutoff
+   * - Phase at 1.6 GHz
+     - at most 5 degrees in the system
+     - the output ratio is -(R_D/R_S)(1 + jw R_S C_S)/[(1 + jw R_D C_D)(1 +
+       jw Cgs/gm)] plus about 2w Cgd R of feedthrough; the 0.5 pF on OUTP
+       sets R_S C_S to R_D C_D + Cgs/gm, which leaves about 2 degrees as
+       Cgs/gm moves with corner. The pair's tail rule does not apply.
+   * - Headroom at 1.62 V, ss_hot, R high, 0.44 V peak
+     - every device saturated
+     - from the .op: OUTP 1.398 V, OUTN 0.222 V, gate 0.267 V; XM has
+       Vsg 1.132 V, abs(Vt) 0.765 V, Vdsat 0.35 V and Vsd 1.177 V, and keeps
+       0.16 V of margin at the peak; the tightest corner is ff_hot, 0.08 V
+   * - Balance at low frequency
+     - 1 dB
+     - R_D equals R_S and both carry one current; 0.1 to 0.3 dB
+   * - Supply
+     - differential ripple of the balun alone
+     - (1 - gm R_D)/(1 + gm R_D), with gm R_D from 0.91 (ff_hot) to 1.11
+       (ff, -40 C, R high); IB_BAL comes from the constant-gm core, whose
+       NMOS run in moderate inversion while XM is in strong inversion, so
+       gm R_D still moves by about 13% with the resistor corner
+   * - Current
+     - the balun's rows; 38 mW in DIFF mode at tt
+     - 8.8 mA in XM, 0.25 mA in the replica, 50 uA of IB_BAL
+   * - Load on OUT while off
+     - at most 50 fF
+     - 38 fF (35 to 40 fF over the corners); 0.4 pF while on
+
+Balun design failures
+   - The undegenerated NMOS pair did not fit, as above.
+   - An NMOS split-load stage put VDD ripple on OUTN almost whole through its
+     drain load on VDD. The PMOS version has its source load on VDD, where
+     the ripple is common to both outputs when gm·R_D is near one.
+   - A 1.8 pF coupling capacitor cost 1 dB in the divider with XM's input,
+     and Cgs put -22 dB of ripple on the gate. It is 7.2 pF.
+   - XM at L = 0.15 um had 3.4 to 6.7 mS of drain conductance, which ate up
+     to 1.5 dB and spread the gain over the corners. L is 0.18 um.
+   - A replica current that did not follow the resistors left R_n at
+     122 ohm at ff_hot; IB_BAL now comes from the constant-gm core.
+   - One 360 um XM against a 3.7 um replica moved about 10% apart at the
+     corners, for the kit's width-dependent threshold shift; XM is now 36
+     units of the replica's size.
+   - An nfet_01v8 input switch of 60 um had 30 ohm at ss_hot, 28% of R_n
+     and most of the compression. It is an lvt device of 70 um.
+   - The gate filter of 100 kohm with the 7.2 pF settled within 1% only
+     5 us after DIFF rose, longer than the calibration itself. 25 kohm
+     cuts the time constant to 0.18 us, and its noise at the gate is that of
+     0.5 ohm at 200 MHz.
 
 Layout
 ~~~~~~
@@ -181,6 +453,23 @@ Wiring capacitance over budget
    S21 is the bottom-plate parasitic of the coupling MIMs (about 40 fF on each
    of G2N, G2P and G3), which reaches RFIN through the 5 pF couplers.
 
+Redrawing the core for the margin changes
+   M3 now has 3.5 um fingers and M1c 2 um fingers. M1c sits 1 um higher
+   than M1, so both gate bars stay in line, and its D1, RFIN and Y bands
+   were moved to fit the shorter strips. The first Y and RFIN bands left
+   0.075 um of metal 1 under the lower via 1 cut of M1c's drains, against
+   the 0.085 um that KLayout (via.5a) and Magic ask on the end of a 0.26 um
+   strip; raising both bands by 0.01 um fixed it. XCk sits on the end of
+   the G2N riser, about 1 fF of added wire, and TOP's metal 4 plate is cut
+   back round it. At 0.8 um from Cc3's bottom plate it passed KLayout but
+   failed Magic's capm.11 (1.34 um from capm to unrelated metal 3), so it
+   moved 0.6 um east. The buffer's longer Rb left its head implant 0.30 and
+   0.37 um from the ring's, under psdm.1's 0.38 um, which a p+ band across
+   the ring closes. Against the third landing's drawing, Y has 240 fF in
+   all (250 fF), G3 273 fF (279 fF), RFIN 491 fF (504 fF), G2N 294 fF
+   (288 fF, 4.5 fF of it XCk's own edge) and OUT 111 fF (120 fF), from
+   ``signoff extract signoff/arona_core.toml arona_core`` on both drawings.
+
 Bias and DAC
 ~~~~~~~~~~~~
 
@@ -221,6 +510,33 @@ DAC unit too weak at 1.62 V
    The first unit (W = 1 um, L = 4 um) lost 10% at code 31 at ss and 1.62 V
    with high pin voltages. The unit is now 2 um wide and the steering switches
    are twice as wide.
+
+Trim range narrower than the spread of gm
+   With 16 + code units of 1 uA, one of the 20 mismatch samples at ss_hot
+   ended on code 31 at 45.5 ohm, and the lowest sample at ff_cold sat on
+   code 4 (``make mismatch`` at ss_hot, ff_hot and ff_cold, third landing's
+   core). The replica needs 20 to about 48.5 uA over the corners and
+   mismatch, which a 1 uA LSB cannot fit between codes 2 and 29. The
+   reference diode now has 13 units and each base 12, so the LSB is
+   16/13 = 1.23 uA on a base of 14.8 uA (14.8 to 52.9 uA). Every unit stays
+   identical, so the bits still track at the corners. Half an LSB is 2.9%
+   of the current at code 5 (1.0 ohm of Rin) and 1.3% at code 26
+   (0.28 ohm), from ``.ac`` runs at 200 MHz with ideal DAC currents; the old
+   LSB gave 3.1% at code 0 and 1.1% at code 31. At code 31, ss and 1.62 V
+   the worst unit keeps 97 mV above saturation (180 mV before) and loses
+   0.6% of its current, and the IB_DAC pin falls to 0.267 V at ss, -40 C,
+   against the 0.25 V that its sink holds. The block bench reads an LSB of
+   1.223 uA and a largest DNL of 0.004 LSB (``make blocks``).
+
+IB_BAL switch without overdrive
+   An NMOS series switch in the IB_BAL source had too little gate overdrive
+   at ss, -40 C and 1.62 V, and IB_BAL fell to 23 uA. It is a PMOS switch
+   on the DIFF complement, in its own n-well, because with its body on VDD
+   it dropped 0.27 V at tt. An IB_BAL sink cascoded from the constant-gm
+   core's NMOS gate left the balun's replica gate at 0.15 V at ss, -40 C;
+   IB_BAL is now a PMOS source from bpc, like IB_BUF, with the NMOS mirror
+   in the balun. IB_BUF's own series switch moves IB_BUF by -0.2% at tt and
+   -0.5% at ss, -40 C.
 
 Comparator
 ~~~~~~~~~~
@@ -307,6 +623,22 @@ Compression bench over its CPU budget
    It now runs 14 periods at an 8 ps step and takes 110 s, with P1dB moving
    from -18.36 to -18.37 dBm at tt.
 
+Whole bench through the mode changes
+   The first two-mode whole bench measured the single-ended window 0.5 us
+   after DIFF fell. The buffer's bias had not come back (RFOUT still 0.08 V
+   below its level), and the power read 33.0 mW against 32.0 mW from an
+   .op. The window now ends 1 us after DIFF falls. With the tones on from
+   CAL_DONE to the end, the bench took 430 s of CPU at tt instead of 138 s,
+   because the 5 ps steps ran through the mode changes; each tone is now a
+   pair of sine sources of opposite sign, whole periods apart, that switch
+   it on for 0.1 us before each window, and the bench takes about 220 s.
+
+Mismatch samples drawn again by a change of device count
+   ngspice draws each instance's mismatch in netlist order, so removing 11
+   units from the DAC drew every device after it again (core, replica,
+   comparator). A sample number names a different die after such a change,
+   so mismatch runs are compared by their spread, not sample by sample.
+
 Model
 ~~~~~
 
@@ -365,6 +697,16 @@ Planted faults of the model and the search
    TEST on the edge where AZ falls, and ``tests/logic/run.py`` on a patched
    copy counted 629 failed checks against none on the clean search.
 
+Planted fault of the mode switching
+   ``tests/faults/bias_buffer_on_in_diff.patch`` ties the gates of IB_BUF's
+   series switch and of its pull-down to VSS instead of DIFF, a wiring slip
+   that leaves the output buffer's 7 mA sink on while the balun drives the
+   outputs. No RF row sees it, because the buffer only loads OUT. On a
+   patched copy, ``signoff sim signoff/arona.toml whole --corner tt`` gave
+   47.83 mW with DIFF high against 34.27 mW on the clean design, which fails
+   the 42 mW row power_diff_mw. The fault aims at that row, which runs at tt
+   alone, so it costs one whole-bench run.
+
 Flow
 ~~~~
 
@@ -387,8 +729,9 @@ Crossings
 
 The RF benches and the whole bench were run once at the crossings of the
 specification's ranges with ``make crossings`` (``benches/crossings.toml``),
-on the extracted core and buffer with the other blocks as schematics. Every
-locked row is met there.
+on the extracted core and buffer with the other blocks as schematics, after
+the margin changes, the new DAC and the balun. Every row of both modes is met
+there.
 
 .. list-table::
    :header-rows: 1
@@ -398,48 +741,100 @@ locked row is met there.
      - S11 max
      - NF max
      - P1dB
-     - VDD gain
+     - VDD to RFOUT
+     - VDD to OUT
      - Code
      - Rin
      - Whole gain
    * - ss, 1.62 V, -40 C, R low
-     - 15.20 dB
-     - -8.81 dB
-     - 3.17 dB
-     - -19.92 dBm
-     - -12.45 dB
-     - 9
-     - 49.6 ohm
-     - 17.05 dB
+     - 15.68 dB
+     - -8.33 dB
+     - 3.00 dB
+     - -18.82 dBm
+     - -14.84 dB
+     - -15.25 dB
+     - 8
+     - 50.5 ohm
+     - 17.39 dB
    * - ss, 1.62 V, 85 C, R low
-     - 13.62 dB
-     - -8.39 dB
-     - 4.67 dB
-     - -19.08 dBm
-     - -12.13 dB
-     - 26
-     - 49.1 ohm
-     - 15.57 dB
+     - 13.95 dB
+     - -7.90 dB
+     - 4.55 dB
+     - -18.53 dBm
+     - -13.53 dB
+     - -13.14 dB
+     - 24
+     - 49.2 ohm
+     - 15.66 dB
    * - ff, 1.98 V, -40 C, R high
-     - 15.51 dB
-     - -8.60 dB
-     - 3.08 dB
-     - -19.61 dBm
-     - -10.31 dB
+     - 15.88 dB
+     - -8.06 dB
+     - 2.87 dB
+     - -19.59 dBm
+     - -13.59 dB
+     - -14.87 dB
      - 7
-     - 49.3 ohm
-     - 17.77 dB
+     - 49.1 ohm
+     - 17.88 dB
 
-The supply gain at ff, -40 C and high R has the thinnest margin of the set,
-0.3 dB. There the drains of M3 and M2p, which carry VDD ripple into OUT, see
-the highest load resistance, and the fast devices have the highest drain
-conductance.
+With DIFF high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain min
+     - Imbalance
+     - Phase error
+     - S11 max
+     - NF max
+     - P1dB
+     - VDD to OUTP - OUTN
+     - Rin
+     - Whole gain
+   * - ss, 1.62 V, -40 C, R low
+     - 15.97 dB
+     - 0.11 dB
+     - 0.76 deg
+     - -9.26 dB
+     - 3.11 dB
+     - -18.97 dBm
+     - -13.17 dB
+     - 49.8 ohm
+     - 18.54 dB
+   * - ss, 1.62 V, 85 C, R low
+     - 14.57 dB
+     - 0.12 dB
+     - 0.90 deg
+     - -8.55 dB
+     - 4.74 dB
+     - -18.21 dBm
+     - -11.69 dB
+     - 48.8 ohm
+     - 16.97 dB
+   * - ff, 1.98 V, -40 C, R high
+     - 17.37 dB
+     - 0.26 dB
+     - 2.37 deg
+     - -9.12 dB
+     - 2.94 dB
+     - -19.92 dBm
+     - -19.09 dB
+     - 49.1 ohm
+     - 20.30 dB
+
+The thinnest margin of the set is the differential gain at ss, 85 C, R low,
+0.57 dB above 14 dB, where the pole at OUT with the balun's 0.4 pF of input
+takes the top of the band. K of the mixed-mode two-port stays above 55 and
+abs(Delta) below 0.57 at every crossing. The codes are those of the DAC with
+the 1.23 uA LSB.
 
 Mismatch
 --------
 
-The trim bench's 20 fixed-seed samples ran once at each hot corner with
-``make mismatch``, on the extracted core and buffer.
+The trim bench's 20 fixed-seed samples ran once at ss_hot, ff_hot and
+ff_cold with ``make mismatch``, on the extracted core and buffer, with the
+DAC's LSB of 1.23 uA on a 14.8 uA base.
 
 .. list-table::
    :header-rows: 1
@@ -452,25 +847,37 @@ The trim bench's 20 fixed-seed samples ran once at each hot corner with
      - Codes
      - Code mean
    * - ss_hot
-     - 45.5 ohm
-     - 50.4 ohm
-     - 48.4 ohm
-     - 1.45 ohm
-     - 22 to 31
-     - 25.8
+     - 45.8 ohm
+     - 50.6 ohm
+     - 48.5 ohm
+     - 1.40 ohm
+     - 20 to 29
+     - 23.0
    * - ff_hot
-     - 46.3 ohm
-     - 51.6 ohm
-     - 49.9 ohm
-     - 1.47 ohm
-     - 21 to 29
-     - 24.0
+     - 48.0 ohm
+     - 52.2 ohm
+     - 49.8 ohm
+     - 1.33 ohm
+     - 19 to 24
+     - 21.1
+   * - ff_cold
+     - 45.5 ohm
+     - 54.7 ohm
+     - 50.4 ohm
+     - 2.37 ohm
+     - 4 to 9
+     - 6.7
 
-Every sample stays inside 42.5 to 57.5 ohm. One sample at ss_hot ends on
-code 31 with the lowest Rin of the set (45.5 ohm): its replica reads high
-against its own core, and the search spends the top of the range on that
-mismatch. The mean at ss_hot sits 3% below 50 ohm, because the replica does
-not see the inverter's Miller loading of RFIN, which lowers Rin at 200 MHz.
+Every sample stays inside 42.5 to 57.5 ohm and at least two codes from
+either end of the range (codes 2 to 29); the highest sample at ss_hot
+reaches code 29 exactly. With the third landing's DAC (16 + code units of
+1 uA) the same run gave codes 22 to 31 at ss_hot, 21 to 29 at ff_hot and
+4 to 11 at ff_cold, with one ss_hot sample on code 31 at 45.5 ohm. The
+samples of the two runs are different dice (see "Mismatch samples drawn
+again by a change of device count"), so they compare by spread only. The
+mean at ss_hot sits 3% below 50 ohm, because the replica does not see the
+inverter's Miller loading of RFIN and its sink leaves saturation earlier
+than the core's.
 
 Noise shares
 ------------
@@ -478,9 +885,11 @@ Noise shares
 ``make noise-shares`` runs ``benches/noise_shares.py`` on the schematic at
 every locked corner, because device names do not survive extraction. Each
 entry is a group's share of F - 1 at 0.2, 0.9 and 1.6 GHz, referred to the
-290 K source. The sink groups Ms with its resistors and its bias devices, and
-the rest holds the buffer, RL, the bias filters and the wires. The groups add
-up to F - 1 from inoise within 0.0001%.
+290 K source, first at RFOUT with DIFF low, then on OUTP - OUTN with DIFF
+high. The sink groups Ms with its resistors and its bias devices, the balun
+group holds every device of the balun, and the rest holds the buffer, RL,
+the bias filters and the wires. The groups add up to F - 1 from inoise within
+0.0001%. With DIFF low the idle balun's share is under 0.00002.
 
 .. list-table::
    :header-rows: 1
@@ -492,118 +901,207 @@ up to F - 1 from inoise within 0.0001%.
      - ff_cold
      - ff_hot
    * - M1
-     - .016 .021 .037
-     - .058 .066 .089
-     - .017 .024 .040
-     - .002 .004 .011
-     - .007 .012 .026
+     - .002 .002 .004
+     - .032 .034 .042
+     - .007 .007 .010
+     - .004 .004 .003
+     - .002 .001 .001
    * - M2n
-     - .317 .366 .481
-     - .401 .489 .686
-     - .226 .270 .370
-     - .226 .250 .309
-     - .468 .524 .660
+     - .355 .386 .463
+     - .450 .508 .644
+     - .242 .269 .333
+     - .264 .280 .322
+     - .543 .581 .680
    * - M2p
-     - .073 .086 .114
-     - .095 .118 .167
-     - .054 .065 .090
-     - .050 .057 .072
-     - .108 .126 .160
+     - .078 .087 .105
+     - .101 .117 .149
+     - .053 .060 .075
+     - .057 .062 .072
+     - .123 .137 .161
    * - M3
-     - .053 .061 .081
-     - .065 .080 .112
-     - .037 .044 .061
-     - .043 .047 .058
-     - .082 .092 .117
+     - .054 .058 .069
+     - .065 .073 .093
+     - .034 .038 .047
+     - .046 .048 .056
+     - .094 .100 .117
    * - sink
      - .282 .283 .291
-     - .290 .293 .301
-     - .197 .198 .205
-     - .242 .242 .247
-     - .362 .362 .368
+     - .287 .289 .296
+     - .197 .199 .206
+     - .243 .243 .248
+     - .362 .362 .367
    * - R1
-     - .208 .206 .205
-     - .249 .246 .244
-     - .154 .152 .150
-     - .169 .167 .167
-     - .260 .258 .258
+     - .185 .186 .190
+     - .231 .233 .239
+     - .141 .142 .145
+     - .142 .142 .145
+     - .223 .223 .229
    * - rest
-     - .078 .064 .101
-     - .080 .083 .145
-     - .047 .044 .074
-     - .080 .050 .069
-     - .144 .106 .153
+     - .085 .063 .092
+     - .086 .083 .135
+     - .049 .041 .063
+     - .091 .050 .065
+     - .162 .110 .149
    * - NF
-     - 3.07 3.20 3.64 dB
-     - 3.50 3.76 4.38 dB
-     - 2.38 2.55 2.99 dB
-     - 2.58 2.59 2.87 dB
-     - 3.86 3.94 4.38 dB
+     - 3.10 3.15 3.45 dB
+     - 3.53 3.68 4.15 dB
+     - 2.36 2.44 2.74 dB
+     - 2.66 2.62 2.81 dB
+     - 3.99 4.00 4.32 dB
+
+With DIFF high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - M1
+     - .002 .002 .004
+     - .032 .034 .042
+     - .007 .007 .010
+     - .004 .004 .003
+     - .002 .001 .001
+   * - M2n
+     - .355 .386 .463
+     - .450 .508 .644
+     - .242 .269 .333
+     - .264 .280 .322
+     - .543 .581 .680
+   * - M2p
+     - .078 .087 .105
+     - .101 .117 .149
+     - .053 .060 .075
+     - .057 .062 .072
+     - .123 .137 .161
+   * - M3
+     - .054 .058 .069
+     - .065 .073 .093
+     - .034 .038 .047
+     - .046 .048 .056
+     - .094 .100 .117
+   * - sink
+     - .282 .283 .291
+     - .287 .289 .296
+     - .197 .199 .206
+     - .243 .243 .248
+     - .362 .362 .367
+   * - R1
+     - .185 .186 .190
+     - .231 .233 .239
+     - .141 .142 .145
+     - .142 .142 .145
+     - .223 .223 .229
+   * - balun
+     - .029 .044 .083
+     - .040 .069 .146
+     - .017 .029 .063
+     - .024 .031 .051
+     - .069 .091 .151
+   * - rest
+     - .061 .036 .048
+     - .060 .047 .069
+     - .037 .026 .036
+     - .067 .029 .034
+     - .108 .053 .066
+   * - NF
+     - 3.11 3.19 3.53 dB
+     - 3.56 3.74 4.28 dB
+     - 2.38 2.48 2.82 dB
+     - 2.66 2.65 2.86 dB
+     - 4.02 4.06 4.43 dB
 
 M1's channel noise, which would be the largest share of a plain common-gate
-input, stays at 0.002 to 0.09, so the cancellation holds at every corner. Its
-share grows with frequency because the M3 path lags the M2 path. M2n is the
-largest share, and it rises at 1.6 GHz as the input pole and the pole at Y
-take signal gain away before OUT while M2n's own noise reaches OUT directly.
+input, stays at 0.001 to 0.042, so the cancellation holds at every corner.
+It was 0.002 to 0.089 on the third landing's core; the faster Y lets the M3
+path lag the M2 path less at the top of the band. M2n is still the largest
+share, and it rises at 1.6 GHz as the input pole and the pole at Y take
+signal gain away before OUT while M2n's own noise reaches OUT directly. The
+balun adds 0.146 to F - 1 at ss_hot and 1.6 GHz, against the 0.15 that its
+input noise resistance budget allows there, and 0.151 at ff_hot; the rest
+falls in that mode because the buffer is off.
 
 CPU time of each bench
 ----------------------
 
-Measured once with ``/usr/bin/time signoff sim signoff/arona.toml BENCH --corner tt``
-(the trim bench with ``--samples 2``) and ``/usr/bin/time signoff run
-signoff/CONFIG.toml`` on this machine, as user plus system seconds of the
-whole command, with the core and buffer simulated from their extracted
-layouts (DR13). Each command bench includes its own calibration run.
+The table gives the time of one run of each bench at tt inside the sign-off
+of ``.ci/run`` on a clean clone of commit 091e22f, read from the times of the
+run's own files (its command line when it started, its last output when it
+ended). Each run is one ngspice thread, and signoff keeps about six runs going
+on the 8 cores, so these are wall times under that load, longer than the same
+run alone. The command benches include their own calibration
+run (about 60 s), and the RF benches now run a second analysis with DIFF high.
+The third landing's figures, measured alone with ``/usr/bin/time signoff sim``,
+stand beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or configuration
-     - CPU at tt
+     - Time at tt
+     - Third landing
      - Runs in a full sign-off
    * - whole
+     - 224 s
      - 138 s
-     - 5 corners
+     - 5 corners, and 1 more for the planted differential power fault
    * - sparams
+     - 125 s
      - 117 s
      - 5 corners
    * - noise
+     - 125 s
      - 100 s
      - 5 corners
    * - supply
+     - 118 s
      - 99 s
      - 5 corners
    * - compression
+     - 472 s
      - 223 s
      - 5 corners
    * - startup
-     - 49 s
+     - 22 s
+     - 49 s (with signoff's own set-up)
      - 5 corners, and 5 more for the planted bias fault
    * - trim
-     - 224 s for 2 samples, about 112 s a sample
+     - 182 to 189 s a sample
+     - about 112 s a sample
      - 20 samples at tt
    * - model
-     - 106 s
+     - 89 s
+     - 106 s (with signoff's own set-up)
      - 5 corners, and 5 more for the planted wire-load fault
    * - logic
      - 1 s
+     - 1 s
      - once, and once more for the planted logic fault
    * - flow (``flow/run.sh``, two threads)
+     - not timed
      - 99 s
      - once
-   * - ``signoff/arona_core.toml`` (DRC, LVS, extraction, core_gain at 3
-       corners, the layout fault)
+   * - ``signoff/arona_core.toml``
+     - 5 checks in 33 to 42 s each, run side by side
      - 124 s
      - once
    * - ``signoff/arona_buffer.toml``
+     - under 10 s
      - 8 s
      - once
 
-A full sign-off therefore takes about 7,400 CPU seconds (124 CPU minutes)
-with the model, the flow and their faults, against 58 CPU minutes on the
-schematics of the first landing. ``.ci/run`` took 1,248 s of wall time on
-this machine's 8 cores from a clean clone of the commit that added the model
-and the flow, with an empty HOME, against 711 s before them. One extracted trim sample takes 112 s against about
-100 s on the schematic, because the core's MOS capacitors are drawn as 50 um
-fingers and the core extracts to 418 MOS instances, so the fallback of a
-finger-merged netlist through ``extracted =`` was not needed.
+``.ci/run`` took 1,607 s of wall time from the clean clone with an empty HOME,
+against 1,248 s on the third landing. The compression bench doubled: its
+second sweep adds 6 input powers with DIFF high to the 12 single-ended ones,
+and the single-ended sweep itself took about 280 s at tt, with one other run
+beside it, against about 160 s before. The whole bench runs 5.7 us instead of
+4.5 us, but its tones are switched on only in the two
+0.1 us windows (see "Whole bench through the mode changes"). A trim sample
+alone takes 101 s of ngspice analysis at tt, 90 s when the balun is taken out
+of the top level, so the balun's devices cost about 11% of the
+calibration runs; the rest of the difference to 185 s is the load of the
+other runs.
