@@ -9,8 +9,8 @@ RS src in 100 noisy=0
 CS in 0 0.9p
 
 * mixer loads
-XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * supply, DIFF and bench bias current into IB_BAL
 VDD vdd 0 {vdd}
@@ -21,17 +21,7 @@ IBAL vdd bal 50u
 XBAL vdd 0 in outp outn bal diff arona_balun
 
 .control
-* Reload the deck once in HSPICE compatibility mode, which picks the model bin
-* of a multi-finger device by its finger width. The mode is read only when a
-* deck is parsed, and make runs the bench without a .spiceinit beside it.
-if $?balun_reloaded = 0
-  set balun_reloaded
-  set ngbehavior=hsa
-  set ng_nomodcheck
-  set num_threads=1
-  source $inputdir/balun.sp
-  quit
-end
+set num_threads=1
 
 * operating point, DIFF high
 op
