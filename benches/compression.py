@@ -77,10 +77,8 @@ def run(corner):
                                         lambda code: deck(corner, code, amplitudes_of(POWERS_DBM)))
     figures = {"ip1db_dbm": compression_point(POWERS_DBM, output_powers(folder), "at RFOUT")}
 
-    # Run DIFF high on the same code, without a new calibration
-    folder = corner.folder / "differential"
-    print(f"900 MHz transients at {len(DIFF_POWERS_DBM)} powers at {corner.name}, DIFF high, code {code}", flush=True)
-    spice.run(differential_deck(corner, code, amplitudes_of(DIFF_POWERS_DBM)), folder, "differential")
+    folder = bench.run_differential(corner, code, f"900 MHz transients at {len(DIFF_POWERS_DBM)} powers",
+                                    differential_deck(corner, code, amplitudes_of(DIFF_POWERS_DBM)))
     output = output_powers(folder, differential=True)
     return figures | {"diff_ip1db_dbm": compression_point(DIFF_POWERS_DBM, output, "across OUTP - OUTN"), "code": code}
 

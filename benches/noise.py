@@ -58,10 +58,7 @@ def run(corner):
     code, folder = bench.run_calibrated(corner, "noise", ".noise", lambda code: deck(corner, code))
     figures = {"nf_max_db": worst_figure(folder, "at RFOUT")}
 
-    # Run DIFF high on the same code, without a new calibration
-    folder = corner.folder / "differential"
-    print(f".noise on v(outp,outn) at {corner.name}, DIFF high, code {code}", flush=True)
-    spice.run(differential_deck(corner, code), folder, "differential")
+    folder = bench.run_differential(corner, code, ".noise on v(outp,outn)", differential_deck(corner, code))
     return figures | {"diff_nf_max_db": worst_figure(folder, "on OUTP - OUTN"), "code": code}
 
 

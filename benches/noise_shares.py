@@ -143,10 +143,8 @@ def run(corner):
     code, folder = bench.run_calibrated(corner, "noise_shares", ".noise with device summary", lambda code: deck(corner, code))
     figures = shares_of(folder, differential=False)
 
-    # Run DIFF high on the same code, without a new calibration
-    folder = corner.folder / "differential"
-    print(f".noise with device summary on v(outp,outn) at {corner.name}, DIFF high, code {code}", flush=True)
-    spice.run(deck(corner, code, differential=True), folder, "differential")
+    folder = bench.run_differential(corner, code, ".noise with device summary on v(outp,outn)",
+                                    deck(corner, code, differential=True))
     return figures | shares_of(folder, differential=True) | {"code": code}
 
 

@@ -124,10 +124,7 @@ def run(corner):
         "delta_max": measure.band_worst(frequency, delta, *STABILITY_BAND, "max")[1],
     }
 
-    # Run DIFF high on the same code, without a new calibration
-    folder = corner.folder / "differential"
-    print(f"three-port .ac at {corner.name}, DIFF high, code {code}", flush=True)
-    spice.run(differential_deck(corner, code), folder, "differential")
+    folder = bench.run_differential(corner, code, "three-port .ac", differential_deck(corner, code))
     figures |= differential_figures(folder)
     return figures | {"code": code, "s11_reset_max_db": match_before_calibration(corner)}
 

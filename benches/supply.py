@@ -45,9 +45,8 @@ def differential(plot):
     return spice.vector(plot, "v(outp)") - spice.vector(plot, "v(outn)")
 
 
-def worst_gain(folder, output, what):
-    """The worst gain from VDD to an output from 10 to 200 MHz, printed with its frequency."""
-    plot = spice.read_raw(folder / "supply.raw")[0]
+def worst_gain(plot, output, what):
+    """The worst gain from VDD to an output of a supply.raw plot from 10 to 200 MHz, printed with its frequency."""
     where, worst = measure.band_worst(spice.vector(plot, "frequency").real, measure.db20(output(plot)), 10e6, 200e6, "max")
     print(f"worst supply gain to {what} {worst:.2f} dB at {where / 1e6:.1f} MHz", flush=True)
     return worst
@@ -55,13 +54,12 @@ def worst_gain(folder, output, what):
 
 def run(corner):
     code, folder = bench.run_calibrated(corner, "supply", ".ac from VDD", lambda code: deck(corner, code))
-    figures = {"vdd_gain_max_db": worst_gain(folder, rfout, "RFOUT"), "vdd_out_gain_max_db": worst_gain(folder, core_output, "OUT")}
+    plot = spice.read_raw(folder / "supply.raw")[0]
+    figures = {"vdd_gain_max_db": worst_gain(plot, rfout, "RFOUT"), "vdd_out_gain_max_db": worst_gain(plot, core_output, "OUT")}
 
-    # Run DIFF high on the same code, without a new calibration
-    folder = corner.folder / "differential"
-    print(f".ac from VDD at {corner.name}, DIFF high, code {code}", flush=True)
-    spice.run(differential_deck(corner, code), folder, "differential")
-    return figures | {"vdd_diff_gain_max_db": worst_gain(folder, differential, "OUTP - OUTN"), "code": code}
+    folder = bench.run_differential(corner, code, ".ac from VDD", differential_deck(corner, code))
+    plot = spice.read_raw(folder / "supply.raw")[0]
+    return figures | {"vdd_diff_gain_max_db": worst_gain(plot, differential, "OUTP - OUTN"), "code": code}
 
 
 if __name__ == "__main__":

@@ -175,6 +175,14 @@ XLCMP {supply} 0 vrep vext 0 0 ib_cmp cmp arona_comparator
 """
 
 
+def run_differential(corner, code, what, deck):
+    """Run a bench's DIFF high deck on the code of its one calibration; return the run's folder."""
+    folder = corner.folder / "differential"
+    print(f"{what} at {corner.name}, DIFF high, code {code}", flush=True)
+    spice.run(deck, folder, "differential")
+    return folder
+
+
 def with_diff_high(text, corner, code, *replacements):
     """A deck of the RF path rewritten with DIFF high, and each (old, new) pair replaced exactly once."""
     for old, new in ((rf_path(corner, code), rf_path(corner, code, diff=True)), *replacements):
