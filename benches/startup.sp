@@ -47,7 +47,7 @@ Vm_test itest b_test 0
 Xdac vdd 0 ib_dac 0 0 0 0 vdd idac_core idac_rep arona_dac
 Xcore vdd 0 pad out idac_core ib_inv ib_m3 ib_cas arona_core
 Xbuf vdd 0 out rfout ib_buf arona_buffer
-Xbal vdd 0 out outp outn ib_bal 0 arona_balun
+Xbal vdd 0 out outp outn ib_bal 0 en arona_balun
 XCMIXP outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCMIXN outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 Xrep vdd 0 idac_rep ib_rep itest 0 rext vrep vext arona_replica

@@ -8,7 +8,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
-from devices import (SIDE_TAP, TAP_WIDTH, cuts, diode, grown, label, mim, mos_cap, mos_row,  # noqa: E402
+from devices import (SIDE_TAP, TAP_WIDTH, band, cuts, diode, grown, label, mim, mos_cap, mos_row,  # noqa: E402
                      pad, res_bar, res_series, row_width, strip_vias, tap_ring, tap_stripe, via_stack, well_ring)
 
 OUT = "build/gds/arona_core.gds"
@@ -54,15 +54,6 @@ def hline(pen, layer, x0, x1, y, width=BAR_W):
 
 def vline(pen, layer, x, y0, y1, width=BAR_W):
     return devices.vline(pen, layer, x, y0, y1, width)
-
-
-def band(pen, strips, y0, y1, west=None, east=None):
-    """Via 1 on every listed strip between two heights, under one metal 2 band."""
-    for strip in strips:
-        strip_vias(pen, strip, y0, y1)
-    left = strips[0].left - 0.03 if west is None else west
-    right = strips[-1].right + 0.03 if east is None else east
-    return pen.rect("m2", left, y0, right, y1)
 
 
 def via_field(pen, name, area, pitch=1.0):

@@ -113,6 +113,15 @@ def strip_vias(pen, strip, y0, y1):
     return pen.rect("m2", strip.left - 0.03, y0, strip.right + 0.03, y1)
 
 
+def band(pen, strips, y0, y1, west=None, east=None):
+    """Via 1 on every listed strip between two heights, under one metal 2 band."""
+    for strip in strips:
+        strip_vias(pen, strip, y0, y1)
+    left = strips[0].left - 0.03 if west is None else west
+    right = strips[-1].right + 0.03 if east is None else east
+    return pen.rect("m2", left, y0, right, y1)
+
+
 def pad(pen, x, y, bottom="m1", top="m2", size=0.4):
     """A square via stack centred on a point."""
     return via_stack(pen, x - size / 2, y - size / 2, x + size / 2, y + size / 2, bottom, top)
@@ -165,6 +174,11 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="",
     gates = {}
     bar_left = min(active[0] - 0.09, width / 2 - 0.3)
     bar_right = max(active[-1] + l + 0.09, width / 2 + 0.3)
+    # keep the bar 0.21 um off a dummy finger's poly (poly.2) on a short row
+    if 0 in dummies:
+        bar_left = max(bar_left, fingers[0] + l + 0.21)
+    if nf - 1 in dummies:
+        bar_right = min(bar_right, fingers[-1] - 0.21)
     for side in ("bottom", "top"):
         if gate not in (side, "both"):
             continue
@@ -328,7 +342,9 @@ def res_bar(pen, w, l):
     pen.rect("poly_res", 0, 0, w, l)
     pen.rect("psdm", -0.11, -head - 0.19, w + 0.11, l + head + 0.19)
     pen.rect("npc", -0.095, -head - 0.175, w + 0.095, l + head + 0.175)
-    pen.rect("rpm", -0.2, -head - 0.28, w + 0.2, l + head + 0.28)
+    # rpm is at least 1.27 um wide (rpm.1a), so narrow bars get a wider marker
+    margin = max(0.2, (1.27 - w) / 2)
+    pen.rect("rpm", -margin, -head - 0.28, w + margin, l + head + 0.28)
     slots = 1 if w < 1.2 else 1 + int((w - 0.7) / 0.71 + 1e-9)
     inset = 0.255 if slots > 1 else (w - 0.19) / 2
     pitch = (w - 2 * inset - 0.19) / (slots - 1) if slots > 1 else 0.0

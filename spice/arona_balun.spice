@@ -1,11 +1,12 @@
 * ARONA single-ended to differential stage
-.subckt arona_balun VDD VSS IN OUTP OUTN IB_BAL DIFF
+.subckt arona_balun VDD VSS IN OUTP OUTN IB_BAL DIFF EN
 
 * input switch and coupling
 XMsw IN DIFF X VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=14 ad=11.55 as=13 pd=74.62 ps=85.2    $ on with DIFF, 12 ohm at tt, leaves 38 fF on IN when off
 XCc X G sky130_fd_pr__cap_mim_m3_1 w=60 l=60    $ 7.2 pF, 18 x the input of XM, bottom plate on G
 XRb RG G VSS sky130_fd_pr__res_high_po w=0.35 l=25    $ 25 kohm, with XCc a 0.9 MHz corner: G settles within 1 us of DIFF and its noise is 0.5 ohm at 200 MHz
 XMpark G DIFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1302 as=0.1302 pd=1.46 ps=1.46    $ minimum, holds G at VDD while DIFF is low
+XMpark2 G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1302 as=0.1302 pd=1.46 ps=1.46    $ minimum, holds G at VDD while EN is low, when the bias that sets G is down
 
 * split-load stage, XM in its own n-well on OUTP
 XRs1 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.6    $ 25 ohm with the other bars, gm x R near 1 so VDD ripple stays common-mode
@@ -76,9 +77,4 @@ XMbc_1 RG IB_BAL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=6.2 as=6.2
 XMbc_2 RG IB_BAL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=6.2 as=6.2 pd=40.62 ps=40.62
 XMbc_3 RG IB_BAL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=6.2 as=6.2 pd=40.62 ps=40.62
 XMbc_4 RG IB_BAL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=6.2 as=6.2 pd=40.62 ps=40.62
-
-* estimated loads
-Cw_well OUTP VSS 60f    $ estimated n-well to substrate of XM
-Cw_outp OUTP VSS 20f    $ estimated wire load
-Cw_outn OUTN VSS 20f    $ estimated wire load
 .ends

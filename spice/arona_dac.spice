@@ -165,9 +165,4 @@ XMrep4_14 rep4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.
 XMrep4_15 rep4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrepon4 IDAC_REP codeb4 rep4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrepoff4 VSS CODE4 rep4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* estimated wire loads
-Cw_gate IB_DAC VSS 30f    $ estimated wire load, gate line across 101 units
-Cw_core IDAC_CORE VSS 20f    $ estimated wire load
-Cw_rep IDAC_REP VSS 20f    $ estimated wire load
 .ends

@@ -6,7 +6,7 @@ XBIAS VDD VSS IREF EN_A DIFF_A IB_INV IB_M3 IB_CAS IB_BUF IB_BAL IB_DAC IB_REP I
 XDAC VDD VSS IB_DAC CODE0 CODE1 CODE2 CODE3 CODE4 IDAC_CORE IDAC_REP arona_dac
 XCORE VDD VSS RFIN OUT IDAC_CORE IB_INV IB_M3 IB_CAS arona_core
 XBUF VDD VSS OUT RFOUT IB_BUF arona_buffer
-XBAL VDD VSS OUT OUTP OUTN IB_BAL DIFF_A arona_balun
+XBAL VDD VSS OUT OUTP OUTN IB_BAL DIFF_A EN_A arona_balun
 XREP VDD VSS IDAC_REP IB_REP ITEST TEST REXT VREP VEXT arona_replica
 XCMP VDD VSS VREP VEXT AZ LATCH IB_CMP CMP arona_comparator
 

@@ -18,7 +18,7 @@ VDIFF diff 0 {vdd}
 IBAL vdd bal 50u
 
 * device under test
-XBAL vdd 0 in outp outn bal diff arona_balun
+XBAL vdd 0 in outp outn bal diff diff arona_balun
 
 .control
 set num_threads=1

@@ -165,7 +165,7 @@ XBIAS {supply} 0 iref en diff ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib
 XDAC {supply} 0 ib_dac code0 code1 code2 code3 code4 idac_core idac_rep arona_dac
 XCORE {supply} 0 pad out idac_core ib_inv ib_m3 ib_cas arona_core
 XBUF {supply} 0 out rfout ib_buf arona_buffer
-XBAL {supply} 0 out outp outn ib_bal diff arona_balun
+XBAL {supply} 0 out outp outn ib_bal diff en arona_balun
 {MIXER}* bias loads that the RF path leaves open
 XLREP {supply} 0 idac_rep ib_rep itest 0 rext vrep vext arona_replica
 XLCMP {supply} 0 vrep vext 0 0 ib_cmp cmp arona_comparator
