@@ -17,10 +17,6 @@ NOISE_RESISTANCES = (50.0, 100.0)
 COMPARED = (0.2e9, 0.9e9, 1.6e9)
 T0_CELSIUS = measure.T0 - 273.15
 
-# design currents, used only to find the pin levels that the bias block drives
-DESIGN_CURRENTS = {"ib_inv": 50e-6, "ib_m3": 20e-6, "ib_cas": 40e-6, "ib_buf": 50e-6}
-DAC_UNIT, DAC_BASE = 16e-6 / 13, 12
-
 
 def control(body):
     return f"""
@@ -51,51 +47,52 @@ XBUF vdd 0 in rfout ib_buf arona_buffer
 {bias_out}"""
 
 
-def pin_levels(corner, code):
-    """DC levels of the core and buffer bias pins at the design currents."""
-    currents = DESIGN_CURRENTS | {"idac": (DAC_BASE + code) * DAC_UNIT}
-    deck = f"""ARONA model: pin levels
-{corner.includes()}{blocks_alone(corner, currents)}{control("op" + chr(10) + "print v(out) v(idac) v(ib_inv) v(ib_m3) v(ib_cas) v(ib_buf)")}"""
-    log = spice.run(deck, corner.folder / "pins", "pins")
-    return {name: spice.printed(log, f"v({name})") for name in ("out", "idac", "ib_inv", "ib_m3", "ib_cas", "ib_buf")}
+def bias_point(corner, code):
+    """Currents into the core's and the buffer's bias pins, and OUT's level, where the bias block and the DAC
+    meet those blocks at the calibrated code.
 
-
-def bias_currents(corner, code, levels):
-    """Currents of the bias block and the DAC at the calibrated code, each pin held at its level."""
+    The pins settle where each source's output curve meets its load's, so the operating point is solved with
+    both in one .op, and the currents that it gives then feed the blocks alone. A pin held at a level taken
+    from design currents misses it: at ss_hot IB_CAS's mirror runs near triode, gave 23 uA instead of about
+    40 uA, and left RFIN 0.19 V low with the sink deep in triode.
+    """
     codes = "".join(f"VCODE{bit} code{bit} {'vdd' if code >> bit & 1 else 0} 0\n" for bit in range(bench.CODE_BITS))
-    deck = f"""ARONA model: bias block and DAC alone
+    deck = f"""ARONA model: bias point of the core and the buffer
 {corner.includes()}
 VDD vdd 0 {corner.vdd}
 VEN en vdd 0
 IIREF vdd iref 10u
 {codes}
 * bias block and DAC
-XBIAS vdd 0 iref en 0 ib_inv ib_m3 ib_cas ib_buf ib_bal ib_dac ib_rep ib_cmp itest arona_bias
-XDAC vdd 0 ib_dac code0 code1 code2 code3 code4 idac_core idac_rep arona_dac
+XBIAS vdd 0 iref en 0 b_inv b_m3 b_cas b_buf ib_bal ib_dac ib_rep ib_cmp itest arona_bias
+XDAC vdd 0 ib_dac code0 code1 code2 code3 code4 b_dac idac_rep arona_dac
 
-* pins held at the levels that the core and buffer take
-VPINV ib_inv 0 {levels['ib_inv']:.6g}
-VPM3 ib_m3 0 {levels['ib_m3']:.6g}
-VPCAS ib_cas 0 {levels['ib_cas']:.6g}
-VPBUF ib_buf 0 {levels['ib_buf']:.6g}
-VPDAC idac_core 0 {levels['idac']:.6g}
-VPREP idac_rep 0 {levels['idac']:.6g}
+* core and buffer on the same pins, each pin through an ammeter
+VMINV ib_inv b_inv 0
+VMM3 ib_m3 b_m3 0
+VMCAS b_cas ib_cas 0
+VMBUF b_buf ib_buf 0
+VMDAC b_dac idac 0
+XCORE vdd 0 rfin out idac ib_inv ib_m3 ib_cas arona_core
+XBUF vdd 0 out rfout ib_buf arona_buffer
+
+* the outputs that neither block uses, held mid-supply
+VPREP idac_rep 0 {corner.vdd / 2:.6g}
 VPIBREP ib_rep 0 {corner.vdd / 2:.6g}
 VPCMP ib_cmp 0 {corner.vdd / 2:.6g}
 VPTEST itest 0 {corner.vdd / 2:.6g}
 VPBAL ib_bal 0 {corner.vdd / 2:.6g}
-{control("op" + chr(10) + "print i(vpinv) i(vpm3) i(vpcas) i(vpbuf) i(vpdac)")}"""
+{control("op" + chr(10) + "print i(vminv) i(vmm3) i(vmcas) i(vmbuf) i(vmdac) v(out) v(rfin)")}"""
     log = spice.run(deck, corner.folder / "bias", "bias")
-    # sinks draw current out of their pin, sources push it in
     currents = {
-        "ib_inv": -spice.printed(log, "i(vpinv)"), "ib_m3": -spice.printed(log, "i(vpm3)"),
-        "ib_cas": spice.printed(log, "i(vpcas)"), "ib_buf": spice.printed(log, "i(vpbuf)"),
-        "idac": spice.printed(log, "i(vpdac)"),
+        "ib_inv": spice.printed(log, "i(vminv)"), "ib_m3": spice.printed(log, "i(vmm3)"),
+        "ib_cas": spice.printed(log, "i(vmcas)"), "ib_buf": spice.printed(log, "i(vmbuf)"),
+        "idac": spice.printed(log, "i(vmdac)"),
     }
     for name, value in currents.items():
         if value <= 0:
             raise spice.SimulationError(f"the bias block gives {value * 1e6:.2f} uA at {name}, in the wrong sense")
-    return currents
+    return currents, spice.printed(log, "v(out)")
 
 
 def admittance_deck(corner, currents, out_level):
@@ -159,15 +156,13 @@ def drive(plot, names):
 
 def block_fit(corner, code):
     """Fit the model from the core and the buffer alone at the calibrated code."""
-    print(f"pin levels at {corner.name}: core and buffer at the design currents", flush=True)
-    levels = pin_levels(corner, code)
-    print(f"bias block and DAC alone at {corner.name}, code {code}", flush=True)
-    currents = bias_currents(corner, code, levels)
+    print(f"bias point of the core and the buffer at {corner.name}, code {code}", flush=True)
+    currents, out_level = bias_point(corner, code)
     print("bias currents: " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()), flush=True)
 
     print(f"core and buffer admittances at {corner.name}", flush=True)
     folder = corner.folder / "admittance"
-    spice.run(admittance_deck(corner, currents, levels["out"]), folder, "admittance")
+    spice.run(admittance_deck(corner, currents, out_level), folder, "admittance")
     plots = [spice.read_raw(folder / name)[0] for name in ("drive1.raw", "drive2.raw")]
     frequency = spice.vector(plots[0], "frequency").real
     y_core = model.admittance(*(drive(plot, ["v(rfin)", "v(out)", "i(va1)", "i(va2)"]) for plot in plots))
@@ -178,7 +173,7 @@ def block_fit(corner, code):
 
     print(f"core and buffer noise at {corner.name}", flush=True)
     folder = corner.folder / "block_noise"
-    spice.run(noise_deck(corner, currents, levels["out"], buffer_input), folder, "block_noise")
+    spice.run(noise_deck(corner, currents, out_level, buffer_input), folder, "block_noise")
     buffer_noise = spice.vector(spice.read_raw(folder / "buffer.raw")[0], "inoise_spectrum").real
     densities = []
     for index, _ in enumerate(NOISE_RESISTANCES):
