@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from arona import bench, measure, spice  # noqa: E402
 
 TONE = 900e6
-POWERS_DBM = [-40, -34, -30, -28, -26, -24, -22, -20, -18, -16, -13, -10]
+# The small-signal step, then steps about the 1 dB point, which lies between -21 and -18 dBm at every corner
+POWERS_DBM = [-40, -24, -22, -20, -18, -16, -13]
 # DIFF high compresses beyond -20 dBm at every corner, so its sweep keeps the upper steps only.
 DIFF_POWERS_DBM = [-40, -22, -20, -18, -16, -13]
 CYCLES = 8
