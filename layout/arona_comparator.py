@@ -8,8 +8,9 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
-from devices import (BAR, ENDCAP, LICON, SD_END, SD_INNER, Row, cut_row, cuts, diode, dummy_finger,  # noqa: E402
-                     label, mim, mos_row, pad, res_bar, row_width, strip_vias, tap_ring, via_stack, well_ring)
+from devices import (BAR, ENDCAP, SD_END, SD_INNER, Row, contact_strips, cuts, diode, dummy_finger,  # noqa: E402
+                     gate_bar, label, mim, mos_row, pad, res_bar, row_width, strip_vias, tap_ring, via_stack,
+                     well_ring)
 
 OUT = "build/gds/arona_comparator.gds"
 
@@ -113,34 +114,11 @@ def pair_row(pen, w, l, sides, vt="lvt"):
     bar_left, bar_right = active[0], active[-1] + l
     for side in ("top", "bottom"):
         base = w + lift if side == "top" else -(lift + BAR)
-        pen.rect("poly", bar_left, base, bar_right, base + BAR)
-        count, offset = cut_row(bar_right - bar_left, LICON, 0.17, 0.3)
-        first = bar_left + offset
-        last = first + count * LICON + (count - 1) * 0.17
-        for i in range(count):
-            left = first + i * 0.34
-            pen.rect("licon", left, base + 0.08, left + LICON, base + 0.08 + LICON)
-        pen.rect("npc", first - 0.1, base - 0.02, last + 0.1, base + BAR + 0.02)
-        pen.rect("li", first - 0.08, base + 0.08, last + 0.08, base + 0.08 + LICON)
-        cuts(pen, "mcon", first - 0.08, base + 0.08, last + 0.08, base + 0.08 + LICON, 0.17, 0.19, 0.06, 0.0)
-        gates[side] = pen.rect("m1", first - 0.08, base + 0.05, last + 0.08, base + 0.28)
+        gates[side] = gate_bar(pen, bar_left, bar_right, base, margin=0.3, cover=False)
 
     # draw the source and drain strips
     centres = [0.145] + [SD_END + i * (l + SD_INNER) - SD_INNER / 2 for i in range(1, nf)] + [width - 0.145]
-    licons, licon_first = cut_row(w, LICON, 0.17, 0.1)
-    licon_last = licon_first + licons * LICON + (licons - 1) * 0.17
-    mcons, mcon_first = cut_row(w, 0.17, 0.19, 0.1)
-    strips = []
-    for centre in centres:
-        for i in range(licons):
-            bottom = licon_first + i * 0.34
-            pen.rect("licon", centre - 0.085, bottom, centre + 0.085, bottom + LICON)
-        pen.rect("li", centre - 0.085, licon_first - 0.08, centre + 0.085, licon_last + 0.08)
-        for i in range(mcons):
-            bottom = mcon_first + i * 0.36
-            pen.rect("mcon", centre - 0.085, bottom, centre + 0.085, bottom + 0.17)
-        last = mcon_first + (mcons - 1) * 0.36
-        strips.append(pen.rect("m1", centre - 0.13, mcon_first - 0.06, centre + 0.13, last + 0.23))
+    strips = contact_strips(pen, centres, w)
 
     # draw the implants
     pen.rect("nsdm", -0.125, -0.125, width + 0.125, w + 0.125)

@@ -142,6 +142,51 @@ def row_width(w, l, nf):
     return 2 * SD_END + nf * l + (nf - 1) * SD_INNER
 
 
+def gate_bar(pen, left, right, base, margin=0.08, cover=True):
+    """A poly gate bar BAR high from left to right at height base, contacted up to metal 1 with its
+    contacts at least margin from the bar's ends; returns the metal 1. With cover the local
+    interconnect and metal 1 run the bar's whole length, otherwise only over the contacts."""
+    pen.rect("poly", left, base, right, base + BAR)
+    count, offset = cut_row(right - left, LICON, 0.17, margin)
+    first = left + offset
+    last = first + count * LICON + (count - 1) * 0.17
+    for i in range(count):
+        x = snap(first + i * 0.34)
+        pen.rect("licon", x, base + 0.08, x + LICON, base + 0.08 + LICON)
+    pen.rect("npc", first - 0.1, base - 0.02, last + 0.1, base + BAR + 0.02)
+    low, high = first - 0.08, last + 0.08
+    if cover:
+        low, high = min(low, left), max(high, right)
+    pen.rect("li", low, base + 0.08, high, base + 0.08 + LICON)
+    cuts(pen, "mcon", low, base + 0.08, high, base + 0.08 + LICON, 0.17, 0.19, 0.06, 0.0)
+    return pen.rect("m1", low, base + 0.05, high, base + 0.28)
+
+
+def contact_strips(pen, centres, w, shorts=()):
+    """Source and drain strips of a finger row of width w at the given centres: contacts, local
+    interconnect and a metal 1 strip 0.26 um wide each, shortened as mos_row's short says.
+    Returns the metal 1 strips."""
+    licons, licon_first = cut_row(w, LICON, 0.17, 0.1)
+    licon_last = licon_first + licons * LICON + (licons - 1) * 0.17
+    mcons, mcon_first = cut_row(w, 0.17, 0.19, 0.1)
+    mcon_last = mcon_first + mcons * 0.17 + (mcons - 1) * 0.19
+    strips = []
+    for index, centre in enumerate(centres):
+        for i in range(licons):
+            bottom_cut = snap(licon_first + i * 0.34)
+            pen.rect("licon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + LICON)
+        pen.rect("li", centre - 0.085, min(licon_first - 0.08, mcon_first), centre + 0.085,
+                 max(licon_last + 0.08, mcon_last))
+        placed = [snap(mcon_first + i * 0.36) for i in range(mcons)]
+        for first, low, high in shorts:
+            if index >= first and (index - first) % 2 == 0:
+                placed = [cut for cut in placed if cut >= low - 1e-6 and cut + 0.17 <= high + 1e-6]
+        for bottom_cut in placed:
+            pen.rect("mcon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + 0.17)
+        strips.append(pen.rect("m1", centre - 0.13, placed[0] - 0.06, centre + 0.13, placed[-1] + 0.23))
+    return strips
+
+
 def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="", short=None):
     """Fingers of width w and length l with shared diffusion, from the pen's origin (diffusion corner).
 
@@ -183,40 +228,12 @@ def mos_row(pen, w, l, nf, kind="nfet", vt="", gate="top", well=False, dummy="",
         if gate not in (side, "both"):
             continue
         base = w + BAR_GAP if side == "top" else -(BAR_GAP + BAR)
-        pen.rect("poly", bar_left, base, bar_right, base + BAR)
-        count, offset = cut_row(bar_right - bar_left, LICON, 0.17, 0.08)
-        first = bar_left + offset
-        last = first + count * LICON + (count - 1) * 0.17
-        for i in range(count):
-            left = snap(first + i * 0.34)
-            pen.rect("licon", left, base + 0.08, left + LICON, base + 0.08 + LICON)
-        pen.rect("npc", first - 0.1, base - 0.02, last + 0.1, base + BAR + 0.02)
-        left, right = min(first - 0.08, bar_left), max(last + 0.08, bar_right)
-        pen.rect("li", left, base + 0.08, right, base + 0.08 + LICON)
-        cuts(pen, "mcon", left, base + 0.08, right, base + 0.08 + LICON, 0.17, 0.19, 0.06, 0.0)
-        gates[side] = pen.rect("m1", left, base + 0.05, right, base + 0.28)
+        gates[side] = gate_bar(pen, bar_left, bar_right, base)
 
     # source and drain strips
     centres = [0.145] + [SD_END + i * (l + SD_INNER) - SD_INNER / 2 for i in range(1, nf)] + [width - 0.145]
-    strips = []
-    licons, licon_first = cut_row(w, LICON, 0.17, 0.1)
-    licon_last = licon_first + licons * LICON + (licons - 1) * 0.17
-    mcons, mcon_first = cut_row(w, 0.17, 0.19, 0.1)
-    mcon_last = mcon_first + mcons * 0.17 + (mcons - 1) * 0.19
     shorts = [] if not short else [short] if isinstance(short[0], int) else list(short)
-    for index, centre in enumerate(centres):
-        for i in range(licons):
-            bottom_cut = snap(licon_first + i * 0.34)
-            pen.rect("licon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + LICON)
-        pen.rect("li", centre - 0.085, min(licon_first - 0.08, mcon_first), centre + 0.085,
-                 max(licon_last + 0.08, mcon_last))
-        placed = [snap(mcon_first + i * 0.36) for i in range(mcons)]
-        for first, low, high in shorts:
-            if index >= first and (index - first) % 2 == 0:
-                placed = [cut for cut in placed if cut >= low - 1e-6 and cut + 0.17 <= high + 1e-6]
-        for bottom_cut in placed:
-            pen.rect("mcon", centre - 0.085, bottom_cut, centre + 0.085, bottom_cut + 0.17)
-        strips.append(pen.rect("m1", centre - 0.13, placed[0] - 0.06, centre + 0.13, placed[-1] + 0.23))
+    strips = contact_strips(pen, centres, w, shorts)
 
     # implants and well
     pen.rect(implant, -0.125, -0.125, width + 0.125, w + 0.125)
