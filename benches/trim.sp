@@ -37,12 +37,13 @@ RREXT rext 0 2k
 XTOP vdd 0 pad rfout outp outn iref rext clk en 0 cal_done arona_top
 CDONE cal_done 0 10f
 
-* The calibration runs at the calibration deck's 1 ns step limit. Breakpoints every 0.5 ns through the
-* tone window keep the 200 MHz phasor's sampling as fine as before, at a fifth less CPU in all.
+* The calibration runs at a 2 ns step limit, as in the calibration deck. Breakpoints every 0.5 ns
+* through the tone window keep the 200 MHz phasor's samples as fine as at a 0.5 ns limit: without
+* them the window's few steps read Rin about 0.2 ohm low.
 VSTEP step 0 pwl(0 0 0.5n 1m 1n 0 r=0) td=4.4u
 RSTEP step 0 1meg
 
-.tran 5p 4.5u 0 1n
+.tran 5p 4.5u 0 2n
 .meas tran cal_done_s when v(cal_done)='vdd/2' rise=1
 .meas tran code0_v find v(xtop.code0) at=4.39u
 .meas tran code1_v find v(xtop.code1) at=4.39u

@@ -52,7 +52,7 @@ RREXT rext 0 2k
 XTOP vdd 0 pad rfout outp outn iref rext clk en diff cal_done arona_top
 CDONE cal_done 0 10f
 
-.tran 5p 5.7u 0 0.5n
+.tran 5p 5.7u 0 2n
 .meas tran cal_done_s when v(cal_done)='vdd/2' rise=1
 .meas tran code0_v find v(xtop.code0) at=4.29u
 .meas tran code1_v find v(xtop.code1) at=4.29u

@@ -106,7 +106,7 @@ VS2 src2 0 0
 XTOP vdd 0 pad rfout outp outn iref rext clk en 0 cal_done arona_top
 CDONE cal_done 0 10f
 {MIXER}
-.tran 0.2n 4.6u 0 1n
+.tran 0.2n 4.6u 0 2n
 .meas tran cal_done_s when v(cal_done)={corner.vdd / 2} rise=1
 {"".join(f".meas tran code{bit}_v find v(xtop.code{bit}) at=4.55u{chr(10)}" for bit in range(CODE_BITS))}.meas tran vrep_v find v(xtop.vrep) at=4.55u
 .control
