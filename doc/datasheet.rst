@@ -121,11 +121,39 @@ own clock. To calibrate again, pull EN low for at least 1 us and raise it;
 the search restarts from code 16. DIFF has no part in the calibration, so you
 may hold it high or low from power-up.
 
+While EN is low the IP is off in both output modes: every bias is down, the
+search is held in reset, and the balun's gate is parked at VDD. The supply
+current from VDD with EN held low from power-up is given below, with the
+10 uA reference fed from its own source and the 10 MHz clock running
+(``make standby``, every analog block and kit cell extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DIFF high
+     - DIFF low
+   * - tt
+     - 0.79 uA
+     - 0.47 uA
+   * - ss_hot
+     - 0.78 uA
+     - 0.46 uA
+   * - ss_cold
+     - 0.32 uA
+     - 0.15 uA
+   * - ff_cold
+     - 1.51 uA
+     - 0.90 uA
+   * - ff_hot
+     - 8.93 uA
+     - 6.50 uA
+
 .. image:: calibration_tt.png
 
 The figure shows EN, AZ, TEST, LATCH and CAL_DONE, the code and the
 comparator's input difference during the whole-circuit transient at tt
-(``whole`` bench, extracted core and buffer). The code passes 24 for one
+(``whole`` bench, every block extracted). The code passes 24 for one
 sample at 2.55 us because CODE3 rises about 0.1 ns before CODE4 falls; the
 decision is not affected.
 
@@ -156,13 +184,14 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/arona.toml``, run by
-``.ci/run`` through ``make test`` from a clean clone of commit 091e22f on
-2026-12-24, at the five locked corners. The core and the output buffer are
-simulated from their drawn layouts as Magic extracts them (capacitance only),
-and the bias block, DAC, balun, replica and comparator from their netlists with
-junction areas and estimated wire loads. Each figure is taken after the search
-has run on transistors at that corner. The model row compares the Verilog-A
-model with the same path.
+``.ci/run`` through ``make test`` from a clean clone of commit 4b571cd on
+2026-12-24, at the five locked corners. All seven analog blocks (core,
+output buffer, balun, bias block, DAC, replica and comparator) and the kit's
+buffer cells between the search and the analog blocks are simulated from
+their layouts as Magic extracts them (capacitance only); the wires between
+the blocks are estimated capacitors until the top is drawn. Each figure is
+taken after the search has run on transistors at that corner. The model row
+compares the Verilog-A model with the same path.
 
 Single-ended mode, DIFF low, RFOUT into 50 ohm:
 
@@ -178,67 +207,67 @@ Single-ended mode, DIFF low, RFOUT into 50 ohm:
      - ff_hot
    * - S21, 0.1 to 1.6 GHz, min (dB)
      - 11 or more
-     - 15.46
-     - 14.96
-     - 16.27
-     - 15.23
+     - 15.42
+     - 14.94
+     - 16.21
+     - 15.19
      - 13.52
    * - S11, 0.1 to 1.6 GHz, max (dB)
      - -7 or less
-     - -8.30
-     - -8.05
-     - -8.49
-     - -8.11
-     - -7.92
+     - -8.34
+     - -8.14
+     - -8.53
+     - -8.14
+     - -7.98
    * - NF, 0.2 to 1.6 GHz, max (dB)
      - 5.0 or less
      - 3.68
-     - 4.48
+     - 4.47
      - 2.96
      - 2.94
-     - 4.55
+     - 4.53
    * - input P1dB at 900 MHz (dBm)
      - -22 or more
-     - -18.82
-     - -19.92
-     - -20.02
-     - -18.20
-     - -18.46
+     - -18.79
+     - -19.91
+     - -19.97
+     - -18.18
+     - -18.48
    * - gain from VDD to RFOUT, 10 to 200 MHz, max (dB)
      - -10 or less
-     - -15.06
-     - -12.93
-     - -14.11
-     - -13.63
-     - -12.83
+     - -14.63
+     - -12.64
+     - -13.71
+     - -13.35
+     - -12.60
    * - Rollett K, 10 MHz to 10 GHz, min
      - 1 or more
-     - 19.7
-     - 24.4
      - 20.5
-     - 17.5
+     - 25.0
      - 21.3
+     - 18.2
+     - 21.8
    * - Rollett abs(Delta), 10 MHz to 10 GHz, max
      - 1 or less
+     - 0.49
      - 0.48
-     - 0.47
-     - 0.48
+     - 0.49
      - 0.52
      - 0.50
    * - Rin at 200 MHz after trim, whole circuit (ohm)
      - 42.5 to 57.5
      - 49.6
-     - 48.7
+     - 49.4
      - 48.8
      - 50.1
-     - 50.1
+     - 51.0
    * - whole-circuit gain at 900 MHz (dB)
      - 11 or more
-     - 17.42
+     - 17.39
      - 17.31
-     - 18.53
-     - 16.74
-     - 15.05
+     - 18.50
+     - 16.72
+     - 15.07
    * - supply power after calibration (mW)
      - 42 or less
      - 31.51
@@ -248,21 +277,22 @@ Single-ended mode, DIFF low, RFOUT into 50 ohm:
      -
    * - bias start-up from EN (us)
      - 1.0 or less
-     - 0.31
-     - 0.90
-     - 0.84
-     - 0.27
-     - 0.25
+     - 0.33
+     - 0.91
+     - 0.85
+     - 0.28
+     - 0.28
    * - model against transistors, S21 at 900 MHz (dB)
      - 1.0 or less
+     - 0.12
+     - 0.13
+     - 0.13
      - 0.09
-     - 0.53
-     - 0.05
-     - 0.07
-     - 0.08
+     - 0.09
 
 Rin after trim over 20 fixed-seed mismatch samples at tt (``trim`` bench)
-lies between 45.9 and 52.1 ohm, mean 49.1 ohm, against 42.5 to 57.5 ohm. The
+lies between 46.0 and 53.5 ohm, mean 49.95 ohm, on codes 11 to 16, against
+42.5 to 57.5 ohm. The
 start-up row covers the first start from a VDD ramp and a restart after EN
 has been low for 1 us. The search logic passes its self-checking testbench and
 its reset test in Icarus with no failed check and no unknown output.
@@ -287,81 +317,81 @@ raises it again.
      - ff_hot
    * - gain to OUTP - OUTN, 0.1 to 1.6 GHz, min (dB)
      - 14 or more
-     - 16.62
-     - 16.07
-     - 16.97
-     - 16.28
-     - 14.64
+     - 16.20
+     - 15.59
+     - 16.49
+     - 15.93
+     - 14.30
    * - amplitude imbalance, 0.1 to 1.6 GHz, max (dB)
      - 1 or less
-     - 0.18
+     - 0.20
+     - 0.33
      - 0.30
-     - 0.27
-     - 0.10
-     - 0.11
+     - 0.12
+     - 0.13
    * - phase error, 0.1 to 1.6 GHz, max (degrees)
      - 5 or less
-     - 0.72
-     - 1.79
-     - 1.71
-     - 0.15
-     - 0.70
+     - 0.06
+     - 0.88
+     - 0.85
+     - 0.81
+     - 1.43
    * - S11, 0.1 to 1.6 GHz, max (dB)
      - -7 or less
-     - -9.18
-     - -8.87
-     - -9.60
-     - -8.96
-     - -8.55
+     - -9.33
+     - -9.06
+     - -9.76
+     - -9.10
+     - -8.71
    * - NF on OUTP - OUTN, 0.2 to 1.6 GHz, max (dB)
      - 5.0 or less
-     - 3.77
-     - 4.65
-     - 3.07
-     - 3.01
+     - 3.79
+     - 4.66
+     - 3.09
+     - 3.02
      - 4.68
    * - input P1dB at 900 MHz (dBm)
      - -22 or more
-     - -19.03
-     - -19.53
-     - -20.35
-     - -18.66
-     - -18.22
+     - -18.81
+     - -19.45
+     - -20.07
+     - -18.47
+     - -18.08
    * - gain from VDD to OUTP - OUTN, 10 to 200 MHz, max (dB)
      - -10 or less
-     - -16.24
-     - -11.94
-     - -13.52
-     - -16.54
-     - -13.56
+     - -15.60
+     - -11.63
+     - -13.05
+     - -16.10
+     - -13.28
    * - Rollett K of the mixed-mode two-port, min
      - 1 or more
-     - 60.0
-     - 71.8
-     - 64.3
-     - 56.7
-     - 68.5
+     - 67.7
+     - 80.6
+     - 72.0
+     - 64.1
+     - 77.2
    * - Rollett abs(Delta) of the mixed-mode two-port, max
      - 1 or less
-     - 0.55
-     - 0.57
-     - 0.57
-     - 0.56
-     - 0.56
+     - 0.59
+     - 0.61
+     - 0.61
+     - 0.59
+     - 0.59
    * - Rin at 200 MHz after trim, DIFF high from power-up (ohm)
      - 42.5 to 57.5
      - 49.5
-     - 48.6
+     - 48.9
      - 47.9
-     - 50.0
-     - 50.0
+     - 50.1
+     - 50.6
    * - whole-circuit gain to OUTP - OUTN at 900 MHz (dB)
      - 14 or more
-     - 19.20
-     - 19.27
-     - 20.20
-     - 18.51
-     - 16.70
+     - 18.97
+     - 19.01
+     - 19.93
+     - 18.31
+     - 16.54
    * - code bits moved while DIFF fell and rose
      - 0
      - 0
@@ -385,8 +415,8 @@ raises it again.
      -
 
 Two stretch goals are missed in each mode: S11 of -10 dB or less (worst
--7.92 dB single-ended and -8.55 dB differential, at
-ff_hot) and NF of 4.5 dB or less (worst 4.55 dB and
+-7.98 dB single-ended and -8.71 dB differential, at
+ff_hot) and NF of 4.5 dB or less (worst 4.53 dB and
 4.68 dB at ff_hot, at 1.6 GHz). The input capacitance of the
 inverter, with its Miller multiplication, limits S11 at the top of the band,
 and the design notes give the three attempts on the core's margin.
@@ -400,16 +430,17 @@ and the design notes give the three attempts on the core's margin.
 .. image:: supply.png
 
 The supply plot shows the single-ended output. The ``supply`` bench also
-prints the gain from VDD to the core's OUT node: at most -11.69 dB at ss_hot,
--15.75, -13.39, -15.85 and -14.02 dB at tt, ss_cold, ff_cold and ff_hot.
+prints the gain from VDD to the core's OUT node: at most -11.29 dB at ss_hot,
+-14.99, -12.84, -15.28 and -13.58 dB at tt, ss_cold, ff_cold and ff_hot.
 
 Calibration codes and the match before calibration
 ---------------------------------------------------
 
 The search lands on a code from 0 to 31. Before calibration, at the reset code
 16, the match is already usable, and the trim moves Rin to within 1.3 ohm
-of 50 ohm at every corner (``sparams`` bench, ``s11_reset_max_db``). One code
-is 1.23 uA of IDAC, from 2.9% of the current at code 5 to 1.3% at code 26.
+of 50 ohm at every corner (``sparams`` bench, ``s11_reset_max_db``, and the
+``whole`` bench's Rin). One code is 1.23 uA of IDAC, from 2.9% of the current
+at code 5 to 1.3% at code 26.
 
 .. list-table::
    :header-rows: 1
@@ -421,34 +452,34 @@ is 1.23 uA of IDAC, from 2.9% of the current at code 5 to 1.3% at code 26.
      - Rin after calibration
    * - tt
      - 13
-     - -8.22 dB
-     - -8.30 dB
+     - -8.26 dB
+     - -8.34 dB
      - 49.6 ohm
    * - ss_hot
-     - 23
-     - -8.38 dB
-     - -8.05 dB
-     - 48.7 ohm
+     - 22
+     - -8.43 dB
+     - -8.14 dB
+     - 49.4 ohm
    * - ss_cold
      - 8
-     - -8.06 dB
-     - -8.49 dB
+     - -8.10 dB
+     - -8.53 dB
      - 48.8 ohm
    * - ff_cold
      - 7
-     - -7.80 dB
-     - -8.11 dB
+     - -7.83 dB
+     - -8.14 dB
      - 50.1 ohm
    * - ff_hot
-     - 21
-     - -8.00 dB
-     - -7.92 dB
-     - 50.1 ohm
+     - 20
+     - -8.03 dB
+     - -7.98 dB
+     - 51.0 ohm
 
 The worst S11 in the band lies at 1.6 GHz, where the input capacitance
 dominates, so the trim of Rin shows most at the bottom of the band: S11 at
-200 MHz is -22.0 dB after calibration at tt (``sparams`` bench, extracted
-core and buffer).
+200 MHz is -22.0 dB after calibration at tt (``sparams`` bench, every block
+extracted).
 
 Noise cancelling
 ----------------
@@ -728,34 +759,74 @@ The table below is the output of ``make touchstone STUDY_JOBS=5`` on
 Layout and area
 ---------------
 
-The core and the output buffer are drawn by ``make layout`` and pass DRC
-(KLayout and Magic) and LVS in ``signoff/arona_core.toml`` and
-``signoff/arona_buffer.toml``. The search is placed and routed by
-``flow/run.sh`` through OpenROAD-flow-scripts on sky130_fd_sc_hd.
+Every analog block is drawn by its own script in ``layout/`` (``make
+layout``) and passes DRC (KLayout and Magic), LVS and extraction alone in its
+configuration ``signoff/arona_BLOCK.toml``, with one row of its own at tt,
+ss_hot and ff_hot. The search is placed and routed by ``flow/run.sh`` through
+OpenROAD-flow-scripts on sky130_fd_sc_hd.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - Bounding box
      - Area
-     - Notes
+     - After extraction
+     - Its own row
    * - core
+     - 337.25 x 224.00 um
      - 75,544 um^2
-     - 418 MOS instances after extraction
+     - 418 MOS
+     - voltage gain RFIN to OUT at 900 MHz, at least 17.6 dB
    * - output buffer
+     - 65.67 x 68.02 um
      - 4,467 um^2
-     - 49 MOS instances after extraction
+     - 49 MOS
+     - gain into 50 ohm, at least -4.15 dB
+   * - balun
+     - 129.30 x 94.40 um
+     - 12,206 um^2
+     - 59 MOS
+     - differential gain into the mixer loads at 900 MHz, at least -2 dB
+   * - comparator
+     - 101.00 x 70.17 um
+     - 7,087 um^2
+     - 104 MOS (12 of them tied dummies)
+     - no wrong decision on +-0.3 mV after auto-zero
+   * - replica
+     - 77.77 x 64.35 um
+     - 5,004 um^2
+     - 41 MOS
+     - ratio of the test currents into REXT and into the replica, 1.03 within 1%
+   * - DAC
+     - 103.40 x 47.16 um
+     - 4,877 um^2
+     - 194 MOS (59 of them dummy units)
+     - DNL of IDAC_CORE over the 32 codes, at most 0.5 LSB
+   * - bias
+     - 121.36 x 38.77 um
+     - 4,706 um^2
+     - 152 MOS (8 of them tied dummies)
+     - ITEST within 3% of 10 uA
    * - search (routed)
-     - 5,552 um^2 die, 1,474 um^2 of cells
-     - 161 cells, no DRC or antenna violation, setup slack 47.6 ns and hold
-       slack 0.19 ns over the slow and fast corners with a 5% derate
+     - 5,552 um^2 die
+     - 1,474 um^2 of cells
+     - 161 cells
+     - no DRC or antenna violation, setup slack 47.6 ns and hold slack
+       0.19 ns over the slow and fast corners with a 5% derate
 
-The bias block, DAC, replica, comparator and balun are not drawn yet, so the
-total area of the IP is not given.
+The blocks add up to 119,443 um^2 with the search's die. They are not yet
+assembled into one top cell, so the IP's own bounding box and its LEF are
+not given.
 
 .. image:: core_layout.png
 
 .. image:: buffer_layout.png
+
+.. image:: blocks_layout.png
+
+From left to right: replica, comparator, DAC, bias block and balun, each
+from its own GDS (``make layout-png``).
 
 Crossings and mismatch
 ----------------------
@@ -774,9 +845,13 @@ Limitations
 -----------
 
 - OUTP and OUTN sit about 1.2 V apart in DC, so the following mixer must be
-  AC-coupled. The balun is a schematic; its layout is not drawn yet.
+  AC-coupled.
 - The Verilog-A model describes the single-ended path only.
 - The substrate is an ideal VSS in every bench, so noise that the digital
   logic injects into the substrate is not modelled.
-- The wire loads between the blocks are estimates, because only the core and
-  the buffer are drawn.
+- The seven analog blocks are drawn and extracted, but they are not yet
+  assembled into one top cell: the wires between the blocks are estimated
+  capacitors (``arona_wires`` in ``spice/arona_top.spice``), and the IP has
+  no LEF and no LVS of the whole yet.
+- With EN low the IP draws at most 8.9 uA from VDD, at ff_hot with DIFF
+  high (``make standby``, extracted blocks, the bench clock running).

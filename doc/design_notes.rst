@@ -406,6 +406,14 @@ Balun design failures
      5 us after DIFF rose, longer than the calibration itself. 25 kohm
      cuts the time constant to 0.18 us, and its noise at the gate is that of
      0.5 ohm at 200 MHz.
+   - With EN held low and DIFF high the IP drew 37 uA at tt and 61 uA at
+     ff_cold (schematic, the 10 uA reference fed from its own source). The
+     park device XMpark followed DIFF alone, so with the bias down the gate
+     G floated to the replica's diode level, about 0.64 V below VDD, and the
+     36 units of XM conducted below threshold. A second minimum PMOS,
+     XMpark2, holds G at VDD while EN is low, so XM sits at VSG = 0 in
+     standby in both modes; the balun gained an EN port, driven by the
+     buffered EN of the top.
 
 Layout
 ~~~~~~
@@ -469,6 +477,94 @@ Redrawing the core for the margin changes
    all (250 fF), G3 273 fF (279 fF), RFIN 491 fF (504 fF), G2N 294 fF
    (288 fF, 4.5 fF of it XCk's own edge) and OUT 111 fF (120 fF), from
    ``signoff extract signoff/arona_core.toml arona_core`` on both drawings.
+
+Leaf blocks drawn
+~~~~~~~~~~~~~~~~~
+
+The bias block, DAC, replica, comparator and balun are drawn by
+``layout/arona_bias.py``, ``arona_dac.py``, ``arona_replica.py``,
+``arona_comparator.py`` and ``arona_balun.py`` on the drawing functions of
+``layout/devices.py``. The failures below were found by ``signoff extract``
+and ``signoff run`` of each block's own configuration while drawing.
+
+Gate bar over a dummy finger
+   On a short row with a dummy finger, ``mos_row`` widened the gate bar to
+   0.6 um for its contacts and brought it within 0.1 um of the dummy's poly
+   (poly.2 asks 0.21 um); a two-finger row with L = 4 um even overlapped it.
+   The bar now stops 0.21 um from a dummy finger. The core's and the
+   buffer's drawings are unchanged by this (an XOR of both GDS files before
+   and after is empty).
+
+Narrow resistor bars
+   The res_high_po marker (rpm) of a bar narrower than 0.87 um was under its
+   1.27 um minimum width (rpm.1a) for the 0.35 um bars of the balun and the
+   comparator and the 0.69 um bars of the bias block. ``res_bar`` now widens
+   the marker to 1.27 um, so bars that narrow need a pitch of at least
+   2.11 um (rpm.2); the bias block uses 2.2 um.
+
+Implant gaps between single-finger units
+   Units in separate diffusions 0.5 um apart (the DAC array, the bias
+   mirrors, the replica's test-current mirror) left 0.25 um between their
+   implants, against 0.38 um (psdm.1, nsdm.1). One implant box covers each
+   line of units.
+
+Long resistors of the replica
+   The replica's R1r (51 um), Rcas (84 um), Rb (200 um), Rg1 and Rgc (43 um)
+   and Rgs (86 um) were single bars in the schematic. They are now drawn and
+   netlisted as 3, 4, 8, 2, 2 and 4 straight bars in series, each bar
+   shortened so that the string keeps the value of the single bar in the
+   kit's model within 0.1% (for R1r 12.01 against 12.02 kohm at tt).
+
+Replica test current 1% short
+   The replica's row measures the ratio of the test currents into REXT and
+   into the replica source. With XMt2 at 24.72 um against XMt1's 24 um the
+   ratio was 1.019 at tt on the schematic as well as extracted, not the
+   1.03 that the chord correction assumes, so the search settled about 1%
+   low in Rin. XMt2 is now 25.12 um (6.28 um fingers), for 1.030 at tt and
+   1.031 at ss_hot and ff_hot (``signoff sim signoff/arona_replica.toml
+   replica_ratio --schematic``).
+
+Comparator offset after extraction
+   The first drawing of the comparator decided right only above 0.1 to
+   0.15 mV, while its schematic resolves 15 uV. Runs of the extracted deck
+   with chosen parasitics removed found five asymmetries, each fixed: the
+   auto-zero delay nets ran beside the second and third stages' gate stubs
+   while they still ramped; both end dummies of a six-finger row sat on one
+   device's drain (about 2 fF on a2p and a3n only), so each later stage is
+   now two mirrored islands; drain bands lay far from their own gate bars;
+   the first stage's top gate bar was 2.5 um longer than its bottom one,
+   which gave g1p 0.9 fF more to VSS and turned the 20 mV common-mode step
+   at TEST into about 20 uV of offset; and mirrored channel tracks had
+   unequal lengths. The extracted comparator now decides right at 30 uV at
+   tt, ss_hot and ff_hot (``signoff sim signoff/arona_comparator.toml
+   comparator_decision --at dstep=30u``), ten times inside its 0.3 mV row.
+
+Rules met while drawing the comparator, bias block and DAC
+   KLayout checks MIM bottom-plate spacing on capm grown by 0.14 um even
+   between joined plates of one net, so neighbouring MIMs keep their capm
+   1.48 um apart (capm.2b). A row with end dummies needs 0.82 um between its
+   diffusion and the tap ring, or the dummies' poly pads land on the tap
+   (licon.5, poly.5). A lone via landing of 0.4 um has 0.16 um^2 of metal 3,
+   under the 0.24 um^2 minimum (m3.6), so landings are 0.5 um square or part
+   of a longer wire. The middle of the comparator's preamplifier rows lay
+   16 to 17 um from its ring (Magic LU.2), so p+ tap stripes run beside the
+   rows. A metal 2 stub at IB_CMP's height merged it with the auto-zero delay
+   nets in LVS until the delay capacitor moved.
+
+Planted faults patched on a copy
+   After the bias script's variables were renamed, a regenerated fault patch
+   held only its schematic hunk; its patched copy then failed LVS instead of
+   carrying the slip into the extracted netlist. Both bias patches were made
+   again from edits of both files and checked on a copy: each applies, draws,
+   matches LVS, and the extracted netlist shows the moved gate.
+
+Shorts found by LVS
+   In the balun, the gate vias at the west end of XM sat under the OUTP and
+   OUTN metal 2 spines of the load bars, an m3 VSS riser crossed the OUTP
+   and OUTN pair, and the first park gate's riser overlapped the VDD riser.
+   In the replica, the metal 1 link from XM1r's drain to XM1cr's source
+   crossed XM1r's source strip, and a gate pad overlapped the next riser.
+   Each was moved; LVS matches every block.
 
 Bias and DAC
 ~~~~~~~~~~~~
@@ -685,6 +781,28 @@ Rollett K of a unilateral model
    unconditionally stable and neither figure says anything. Both were dropped
    from the records.
 
+Model error at ss_hot: the fit's bias point
+   The model's S21 error had risen to 0.53 dB at ss_hot (0.18 dB before the
+   fourth landing), and only there did its S11 and NF errors change sign.
+   An .op of the path and of the fit's core alone at ss_hot, code 23, gave
+   RFIN at 0.439 V in the path and 0.247 V in the fit, with IB_CAS at
+   1.46 V against 1.15 V. The fit held each bias pin of the bias block at
+   the level that the core takes at the design current (40 uA for IB_CAS)
+   and fed the core alone with the current that the bias block gave there.
+   At ss_hot and 1.62 V, IB_CAS's mirror has no cascode and runs near
+   triode at that level, so it gave 22.8 uA, and the core alone sat with a
+   low cascode stack, RFIN 0.19 V low and the sink deep in triode. The sink's
+   own headroom in the path was not the cause. The fit now solves the DC
+   operating point of the bias block, the DAC, the core and the buffer
+   together (``bias_point`` in ``benches/model.py``) and feeds the core and
+   the buffer alone with the pin currents of that solution, so the sink sits
+   where it sits in the path. The fit is still made on the blocks alone:
+   only their DC pin currents come from the joint .op, and no wire, pad or
+   port of the compared path is in it. ``signoff sim signoff/arona.toml
+   model`` then gave 0.099 dB at ss_hot (core and buffer extracted), and
+   with six blocks extracted 0.086 to 0.130 dB at the five corners, with
+   the NF errors at 0.12 dB at most and of one sign at every corner.
+
 Planted faults of the model and the search
    The circuit fault that must move a model figure is a slip outside the
    block fit: ``tests/faults/out_wire_load_in_pf.patch`` types the estimated
@@ -729,8 +847,8 @@ Crossings
 
 The RF benches and the whole bench were run once at the crossings of the
 specification's ranges with ``make crossings`` (``benches/crossings.toml``),
-on the extracted core and buffer with the other blocks as schematics, after
-the margin changes, the new DAC and the balun. Every row of both modes is met
+with all seven analog blocks extracted and the kit's buffer cells from their
+netlists, after the five blocks were drawn. Every row of both modes is met
 there.
 
 .. list-table::
@@ -747,35 +865,35 @@ there.
      - Rin
      - Whole gain
    * - ss, 1.62 V, -40 C, R low
-     - 15.68 dB
-     - -8.33 dB
+     - 15.63 dB
+     - -8.37 dB
      - 3.00 dB
-     - -18.82 dBm
-     - -14.84 dB
-     - -15.25 dB
+     - -18.80 dBm
+     - -14.51 dB
+     - -14.73 dB
      - 8
      - 50.5 ohm
-     - 17.39 dB
+     - 17.37 dB
    * - ss, 1.62 V, 85 C, R low
-     - 13.95 dB
-     - -7.90 dB
-     - 4.55 dB
-     - -18.53 dBm
-     - -13.53 dB
-     - -13.14 dB
-     - 24
-     - 49.2 ohm
-     - 15.66 dB
+     - 13.94 dB
+     - -7.96 dB
+     - 4.53 dB
+     - -18.54 dBm
+     - -13.25 dB
+     - -12.72 dB
+     - 23
+     - 49.9 ohm
+     - 15.67 dB
    * - ff, 1.98 V, -40 C, R high
-     - 15.88 dB
-     - -8.06 dB
-     - 2.87 dB
-     - -19.59 dBm
-     - -13.59 dB
-     - -14.87 dB
+     - 15.83 dB
+     - -8.10 dB
+     - 2.88 dB
+     - -19.56 dBm
+     - -13.21 dB
+     - -14.13 dB
      - 7
      - 49.1 ohm
-     - 17.88 dB
+     - 17.85 dB
 
 With DIFF high:
 
@@ -793,48 +911,54 @@ With DIFF high:
      - Rin
      - Whole gain
    * - ss, 1.62 V, -40 C, R low
-     - 15.97 dB
-     - 0.11 dB
-     - 0.76 deg
-     - -9.26 dB
-     - 3.11 dB
-     - -18.97 dBm
-     - -13.17 dB
+     - 15.56 dB
+     - 0.13 dB
+     - 1.44 deg
+     - -9.40 dB
+     - 3.12 dB
+     - -18.86 dBm
+     - -12.87 dB
      - 49.8 ohm
-     - 18.54 dB
+     - 18.33 dB
    * - ss, 1.62 V, 85 C, R low
-     - 14.57 dB
-     - 0.12 dB
-     - 0.90 deg
-     - -8.55 dB
-     - 4.74 dB
-     - -18.21 dBm
-     - -11.69 dB
-     - 48.8 ohm
-     - 16.97 dB
+     - 14.15 dB
+     - 0.14 dB
+     - 1.62 deg
+     - -8.69 dB
+     - 4.75 dB
+     - -18.25 dBm
+     - -11.44 dB
+     - 49.8 ohm
+     - 16.80 dB
    * - ff, 1.98 V, -40 C, R high
-     - 17.37 dB
-     - 0.26 dB
-     - 2.37 deg
-     - -9.12 dB
-     - 2.94 dB
-     - -19.92 dBm
-     - -19.09 dB
-     - 49.1 ohm
-     - 20.30 dB
+     - 16.97 dB
+     - 0.28 dB
+     - 1.54 deg
+     - -9.28 dB
+     - 2.95 dB
+     - -19.73 dBm
+     - -18.08 dB
+     - 49.0 ohm
+     - 20.07 dB
 
-The thinnest margin of the set is the differential gain at ss, 85 C, R low,
-0.57 dB above 14 dB, where the pole at OUT with the balun's 0.4 pF of input
-takes the top of the band. K of the mixed-mode two-port stays above 55 and
-abs(Delta) below 0.57 at every crossing. The codes are those of the DAC with
-the 1.23 uA LSB.
+The thinnest margin of the set is still the differential gain at ss, 85 C,
+R low, now 0.15 dB above 14 dB against 0.57 dB before the blocks were drawn.
+The balun's extracted layout took it: XM's drain and source wiring couple
+9.2 fF and 19.7 fF to its gate G, the bottom plate of XCc puts 58.6 fF on
+G, and the drain-gate part is multiplied by the stage's gain of about one,
+so the balun loads OUT with roughly 80 fF more than its schematic, which
+lowers the pole at OUT and takes the top of the band. The replica's test
+ratio, now 1.03, moved the codes and Rin by less than the spread of the
+runs. K of the mixed-mode two-port stays above 62 and abs(Delta) below
+0.60 at every crossing.
 
 Mismatch
 --------
 
 The trim bench's 20 fixed-seed samples ran once at ss_hot, ff_hot and
-ff_cold with ``make mismatch``, on the extracted core and buffer, with the
-DAC's LSB of 1.23 uA on a 14.8 uA base.
+ff_cold with ``make mismatch``, with all seven analog blocks extracted, the
+kit's buffer cells from their netlists, the DAC's LSB of 1.23 uA on a
+14.8 uA base and the replica's test ratio of 1.03.
 
 .. list-table::
    :header-rows: 1
@@ -847,37 +971,80 @@ DAC's LSB of 1.23 uA on a 14.8 uA base.
      - Codes
      - Code mean
    * - ss_hot
-     - 45.8 ohm
-     - 50.6 ohm
-     - 48.5 ohm
-     - 1.40 ohm
-     - 20 to 29
-     - 23.0
+     - 46.3 ohm
+     - 52.5 ohm
+     - 49.0 ohm
+     - 1.62 ohm
+     - 19 to 26
+     - 22.7
    * - ff_hot
-     - 48.0 ohm
-     - 52.2 ohm
-     - 49.8 ohm
-     - 1.33 ohm
-     - 19 to 24
-     - 21.1
+     - 47.4 ohm
+     - 54.1 ohm
+     - 50.6 ohm
+     - 1.60 ohm
+     - 18 to 23
+     - 20.6
    * - ff_cold
-     - 45.5 ohm
-     - 54.7 ohm
-     - 50.4 ohm
-     - 2.37 ohm
-     - 4 to 9
-     - 6.7
+     - 46.5 ohm
+     - 56.3 ohm
+     - 51.4 ohm
+     - 2.84 ohm
+     - 5 to 9
+     - 6.5
 
-Every sample stays inside 42.5 to 57.5 ohm and at least two codes from
-either end of the range (codes 2 to 29); the highest sample at ss_hot
-reaches code 29 exactly. With the third landing's DAC (16 + code units of
-1 uA) the same run gave codes 22 to 31 at ss_hot, 21 to 29 at ff_hot and
-4 to 11 at ff_cold, with one ss_hot sample on code 31 at 45.5 ohm. The
-samples of the two runs are different dice (see "Mismatch samples drawn
-again by a change of device count"), so they compare by spread only. The
-mean at ss_hot sits 3% below 50 ohm, because the replica does not see the
-inverter's Miller loading of RFIN and its sink leaves saturation earlier
-than the core's.
+Every sample stays inside 42.5 to 57.5 ohm and at least three codes from
+either end of the range (codes 2 to 29). The means moved up by 0.5 to
+1.0 ohm against the fourth landing's run (48.5, 49.8 and 50.4 ohm), as the
+replica's test ratio went from 1.019 to 1.03; ss_hot now sits 2% below
+50 ohm instead of 3%. The thinnest sample is the highest at ff_cold,
+1.2 ohm inside the limit. The drawn blocks added dummy devices to the DAC,
+the replica and the comparator, so ngspice draws every sample again (see
+"Mismatch samples drawn again by a change of device count"), and the two
+runs compare by spread only: sigma rose from 2.37 to 2.84 ohm at ff_cold and
+stayed near 1.6 ohm at the hot corners.
+
+Standby
+-------
+
+With EN held low from power-up the bias block holds every mirror off, the
+search sits in reset, and the balun's gate is parked at VDD by XMpark
+(DIFF low) or XMpark2 (EN low), so XM sits at VSG = 0 in both modes.
+``make standby`` (``benches/standby.sp``) runs the whole circuit with EN low,
+the bench clock running, and the 10 uA reference fed from its own source so
+that the current from VDD is the IP's own; it reads the mean supply current
+over ten clock periods with DIFF high from power-up, then after DIFF falls.
+All seven analog blocks and the kit's buffer cells are extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DIFF high
+     - DIFF low
+   * - tt
+     - 0.79 uA
+     - 0.47 uA
+   * - ss_hot
+     - 0.78 uA
+     - 0.46 uA
+   * - ss_cold
+     - 0.32 uA
+     - 0.15 uA
+   * - ff_cold
+     - 1.51 uA
+     - 0.90 uA
+   * - ff_hot
+     - 8.93 uA
+     - 6.50 uA
+
+Before the repair the same circuit drew 37 uA at tt and 61 uA at ff_cold
+with DIFF high (schematic). Every corner stays under the 10 uA that the
+top's standby rows will hold, with the least margin at ff_hot, where the
+subthreshold leakage of the fast devices at 85 C dominates. With the clock
+held low, in a run with the comparator and the kit's cells still from their
+netlists, ff_hot gave 8.79 and 6.36 uA, so the clock costs about 0.15 uA.
+The schematic gives 7.80 and 5.60 uA there with the clock held low, so the
+extracted layouts add about 1 uA of junction leakage.
 
 Noise shares
 ------------

@@ -17,7 +17,7 @@ from arona import bench, measure, spice  # noqa: E402
 from compression import POWERS_DBM, TONE, output_powers  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-NETLIST = "extracted core and buffer"
+NETLIST = "every block extracted"
 
 
 def s_parameters(spec, corner):

@@ -22,64 +22,69 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The tables are the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone of commit 091e22f on 2026-12-24 (1,607 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all three configurations. The core and the output buffer are simulated from their extracted layouts (Magic, capacitance only), and the bias block, DAC, balun, replica and comparator from their hand-written netlists with junction areas and estimated wire loads. Sign-off labels such a mixed run "schematic", so the Netlist column names the netlist of the core. Every figure is taken after the calibration has run on transistors at that corner; the differential figures are a second analysis with DIFF high on the same code.
+The tables are the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone of commit 4b571cd on 2026-12-24 (1,826 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all eight configurations. All seven analog blocks (core, output buffer, balun, bias block, DAC, replica and comparator) are simulated from their extracted layouts (Magic, capacitance only), and so are the kit's buffer cells between the search and the analog blocks; the sign-off's table marks every row "met", which is its word for rows whose every cell is simulated from its configured, extracted netlist. The wires between the blocks are still estimated capacitors (`arona_wires` in `spice/arona_top.spice`), because the blocks are not yet assembled into one top cell. Every figure is taken after the calibration has run on transistors at that corner; the differential figures are a second analysis with DIFF high on the same code.
 
 Single-ended mode (DIFF low), the specification's rows:
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
 | S21, 0.1 to 1.6 GHz | at least 11 dB | 13.52 dB | ff_hot | extracted |
-| S11, 0.1 to 1.6 GHz | at most -7 dB | -7.92 dB | ff_hot | extracted |
-| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.55 dB | ff_hot | extracted |
-| input P1dB at 900 MHz | at least -22 dBm | -20.02 dBm | ss_cold | extracted |
-| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.83 dB | ff_hot | extracted |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 17.5 | ff_cold | extracted |
+| S11, 0.1 to 1.6 GHz | at most -7 dB | -7.98 dB | ff_hot | extracted |
+| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.53 dB | ff_hot | extracted |
+| input P1dB at 900 MHz | at least -22 dBm | -19.98 dBm | ss_cold | extracted |
+| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.60 dB | ff_hot | extracted |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 18.2 | ff_cold | extracted |
 | Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.52 | ff_cold | extracted |
-| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 48.7 ohm | ss_hot | extracted |
-| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 45.9 to 52.1 ohm, mean 49.1 ohm | tt | extracted |
+| Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 48.8 ohm | ss_cold | extracted |
+| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 46.0 to 53.5 ohm, mean 49.95 ohm | tt | extracted |
 | gain at 900 MHz, whole circuit, typical | at least 11 dB | 17.4 dB | tt | extracted |
 | gain at 900 MHz, whole circuit | at least 11 dB | 15.1 dB | ff_hot | extracted |
 | power after calibration | at most 42 mW | 31.5 mW | tt | extracted |
-| bias start-up from EN, first start and restart | at most 1 us | 0.90 us | ss_hot | extracted |
+| bias start-up from EN, first start and restart | at most 1 us | 0.91 us | ss_hot | extracted |
 | search bench, failed checks | 0 | 0 | RTL | Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | Icarus |
-| model against transistors, S21 at 900 MHz | at most 1 dB | 0.53 dB | ss_hot | model against extracted |
+| model against transistors, S21 at 900 MHz | at most 1 dB | 0.13 dB | ss_hot | model against extracted |
 | routed search, DRC and antenna violations | 0 | 0 | slow and fast | OpenROAD |
 | routed search, setup slack with 5% derate | at least 0 ns | 47.6 ns | slow and fast | OpenROAD |
 | routed search, hold slack with 5% derate | at least 0 ns | 0.19 ns | slow and fast | OpenROAD |
-| stretch: S11 | at most -10 dB | -7.92 dB (missed) | ff_hot | extracted |
-| stretch: NF | at most 4.5 dB | 4.55 dB (missed) | ff_hot | extracted |
+| stretch: S11 | at most -10 dB | -7.98 dB (missed) | ff_hot | extracted |
+| stretch: NF | at most 4.5 dB | 4.53 dB (missed) | ff_hot | extracted |
 
 Differential mode (DIFF high, OUTP and OUTN each into 0.3 pF of MIM), the project's own rows:
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
-| voltage gain from the available source voltage to OUTP - OUTN, 0.1 to 1.6 GHz | at least 14 dB | 14.64 dB | ff_hot | extracted core, balun schematic |
-| amplitude imbalance, 0.1 to 1.6 GHz | at most 1 dB | 0.30 dB | ss_hot | same |
-| phase error from 180 degrees, 0.1 to 1.6 GHz | at most 5 degrees | 1.79 degrees | ss_hot | same |
-| S11, 0.1 to 1.6 GHz | at most -7 dB | -8.55 dB | ff_hot | same |
-| NF on OUTP - OUTN, 0.2 to 1.6 GHz | at most 5.0 dB | 4.68 dB | ff_hot | same |
-| input P1dB at 900 MHz | at least -22 dBm | -20.35 dBm | ss_cold | same |
-| gain from VDD to OUTP - OUTN, 10 to 200 MHz | at most -10 dB | -11.94 dB | ss_hot | same |
-| Rollett K of the mixed-mode two-port, 10 MHz to 10 GHz | at least 1 | 56.7 | ff_cold | same |
-| Rollett abs(Delta) of the mixed-mode two-port | at most 1 | 0.57 | ss_hot | same |
-| Rin at 200 MHz after trim, DIFF high from power-up | 42.5 to 57.5 ohm | 47.9 ohm | ss_cold | same |
-| gain at 900 MHz to OUTP - OUTN, whole circuit | at least 14 dB | 16.7 dB | ff_hot | same |
-| code bits that move, or CAL_DONE drops, while DIFF falls and rises | 0 | 0 | every corner | same |
-| power after calibration, DIFF high | at most 42 mW | 34.3 mW | tt | same |
-| stretch: S11 | at most -10 dB | -8.55 dB (missed) | ff_hot | same |
-| stretch: NF | at most 4.5 dB | 4.68 dB (missed) | ff_hot | same |
+| voltage gain from the available source voltage to OUTP - OUTN, 0.1 to 1.6 GHz | at least 14 dB | 14.30 dB | ff_hot | extracted |
+| amplitude imbalance, 0.1 to 1.6 GHz | at most 1 dB | 0.33 dB | ss_hot | extracted |
+| phase error from 180 degrees, 0.1 to 1.6 GHz | at most 5 degrees | 1.43 degrees | ff_hot | extracted |
+| S11, 0.1 to 1.6 GHz | at most -7 dB | -8.71 dB | ff_hot | extracted |
+| NF on OUTP - OUTN, 0.2 to 1.6 GHz | at most 5.0 dB | 4.68 dB | ff_hot | extracted |
+| input P1dB at 900 MHz | at least -22 dBm | -20.07 dBm | ss_cold | extracted |
+| gain from VDD to OUTP - OUTN, 10 to 200 MHz | at most -10 dB | -11.63 dB | ss_hot | extracted |
+| Rollett K of the mixed-mode two-port, 10 MHz to 10 GHz | at least 1 | 64.1 | ff_cold | extracted |
+| Rollett abs(Delta) of the mixed-mode two-port | at most 1 | 0.61 | ss_hot | extracted |
+| Rin at 200 MHz after trim, DIFF high from power-up | 42.5 to 57.5 ohm | 47.9 ohm | ss_cold | extracted |
+| gain at 900 MHz to OUTP - OUTN, whole circuit | at least 14 dB | 16.5 dB | ff_hot | extracted |
+| code bits that move, or CAL_DONE drops, while DIFF falls and rises | 0 | 0 | every corner | extracted |
+| power after calibration, DIFF high | at most 42 mW | 34.3 mW | tt | extracted |
+| stretch: S11 | at most -10 dB | -8.71 dB (missed) | ff_hot | extracted |
+| stretch: NF | at most 4.5 dB | 4.68 dB (missed) | ff_hot | extracted |
 
-The calibrated codes were 13, 23, 8, 7 and 21 at tt, ss_hot, ss_cold, ff_cold and ff_hot, out of 0 to 31, with the DAC's LSB of 16/13 uA on a 14.8 uA base. Before calibration, at the reset code 16, the worst S11 over the band is -8.2, -8.4, -8.1, -7.8 and -8.0 dB at the same corners (`s11_reset_max_db` of the `sparams` bench).
+The calibrated codes were 13, 22, 8, 7 and 20 at tt, ss_hot, ss_cold, ff_cold and ff_hot, out of 0 to 31, with the DAC's LSB of 16/13 uA on a 14.8 uA base. Before calibration, at the reset code 16, the worst S11 over the band is -8.3, -8.4, -8.1, -7.8 and -8.0 dB at the same corners (`s11_reset_max_db` of the `sparams` bench). With EN held low from power-up the IP draws at most 0.79 uA from VDD at tt and 8.9 uA at ff_hot, both with DIFF high (`make standby`, every block extracted).
 
-The drawn blocks pass on their own in the same run:
+Every drawn block passes on its own in the same run, at tt, ss_hot and ff_hot (ff_cold for the buffer):
 
 | Configuration | DRC (KLayout and Magic) | LVS | Row | Area |
 |---|---|---|---|---|
-| `signoff/arona_core.toml` | 0 errors | match | voltage gain RFIN to OUT at 900 MHz, at least 17.6 dB: 18.96 dB at ff_hot | 75,544 um^2 |
-| `signoff/arona_buffer.toml` | 0 errors | match | gain into 50 ohm, at least -4.15 dB: -3.15 dB at ss_hot | 4,467 um^2 |
+| `signoff/arona_core.toml` | 0 errors | match | voltage gain RFIN to OUT at 900 MHz, at least 17.6 dB | 75,544 um^2 |
+| `signoff/arona_buffer.toml` | 0 errors | match | gain into 50 ohm, at least -4.15 dB | 4,467 um^2 |
+| `signoff/arona_balun.toml` | 0 errors | match | differential gain into the mixer loads at 900 MHz, at least -2 dB | 12,206 um^2 |
+| `signoff/arona_comparator.toml` | 0 errors | match | no wrong decision on +-0.3 mV after auto-zero | 7,087 um^2 |
+| `signoff/arona_replica.toml` | 0 errors | match | ratio of the test currents into REXT and the replica, 1.03 within 1% | 5,004 um^2 |
+| `signoff/arona_dac.toml` | 0 errors | match | DNL of IDAC_CORE over 32 codes, at most 0.5 LSB | 4,877 um^2 |
+| `signoff/arona_bias.toml` | 0 errors | match | ITEST within 3% of 10 uA | 4,706 um^2 |
 
-The five planted faults are caught: the bias start-up kick driven by the enable complement fails the start-up row, TEST raised on the edge where AZ falls fails the search bench, the wire load on OUT typed in picofarads fails the model row, M2p's well drawn up to the VDD ring fails LVS of the core, and the buffer's bias switches tied to VSS, which leave the buffer on in the differential mode, fail the differential power row.
+The five planted faults are caught: the bias start-up kick driven by the enable complement fails the start-up row, TEST raised on the edge where AZ falls fails the search bench, the wire load on OUT typed in picofarads fails the model row, M2p's well drawn up to the VDD ring fails LVS of the core, and the buffer's bias switches tied to VSS, which leave the buffer on in the differential mode, fail the differential power row. The two bias faults patch the bias block's schematic and its layout script alike, so the extracted netlist that the benches simulate carries each slip.
 
 The user guide, with the results at every corner, the mode change, the model's parameters and the Touchstone files, is `doc/datasheet.rst`.
 
@@ -89,13 +94,15 @@ The user guide, with the results at every corner, the mode change, the model's p
 
 ![Power-up calibration at tt](doc/calibration_tt.png)
 
-The plots are made by `doc/plots.py` from the sign-off run's output (`make plots`, extracted core and buffer); it also writes the compression and supply plots of the datasheet. The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
+The plots are made by `doc/plots.py` from the sign-off run's output (`make plots`, every block extracted); it also writes the compression and supply plots of the datasheet. The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
 
 ![Core layout](doc/core_layout.png)
 
 ![Buffer layout](doc/buffer_layout.png)
 
-The core's margin work (three recorded attempts), the balun's hand budget, the crossings, the mismatch runs at ss_hot, ff_hot and ff_cold, the noise shares by device and the CPU time of each bench are recorded in `doc/design_notes.rst`. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints: the balun's layout.
+![Replica, comparator, DAC, bias block and balun](doc/blocks_layout.png)
+
+The core's margin work (three recorded attempts), the balun's hand budget, the failures met while drawing the blocks, the crossings, the mismatch runs at ss_hot, ff_hot and ff_cold, the standby currents, the noise shares by device and the CPU time of each bench are recorded in `doc/design_notes.rst`. What is not built yet is listed, with its reason, in `signoff/pending`, which CI prints: the assembled top level with its LEF and measured wires, and the model's linearity and calibration records.
 
 ## Pins
 
@@ -116,7 +123,7 @@ EN is the only reset of the search, so it must be held low while VDD ramps. Afte
 
 ## Running it
 
-You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, OpenVAF for the Verilog-A model, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the search's layout, GNU make, the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn blocks, and Python 3 with numpy, scipy, scikit-rf, pytest and klayout (`.ci/run` installs the Python packages; `doc/plots.py` and `model/records.py` also need matplotlib). Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
+You need the project's sign-off tool `signoff`, ngspice 45 with XSPICE and d_cosim, OpenVAF for the Verilog-A model, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the search's layout, GNU make, the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn blocks, and Python 3 with the packages of `requirements.txt` (numpy, scipy, scikit-rf, pytest, klayout and matplotlib, at the versions that CI runs). `make python-packages` installs them, and `make typical`, `make test` and the studies run it first, so each command does its own set-up on a fresh machine. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the open list.
 
 Run the whole circuit at the typical corner and print its figures (power-up with DIFF high, calibration through d_cosim, then Rin at 200 MHz, gain at 900 MHz and power in both modes, the code, and whether the code and CAL_DONE held through DIFF falling and rising):
 
@@ -130,14 +137,14 @@ Run the tests: the measurement tests in pytest, then the whole sign-off at every
 make test
 ```
 
-While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt on the schematics (the decks find the kit through `$PDK_ROOT`). `make layout` draws the core and buffer into `build/gds/`, `flow/run.sh` takes the search through OpenROAD into `build/flow/`, and `make crossings`, `make mismatch`, `make noise-shares` and `make touchstone` run the studies that CI leaves out. `make touchstone` fits the model at every corner and writes `build/arona_CORNER.s2p`.
+While you design, `signoff sim signoff/arona.toml BENCH --corner tt` runs one bench at one corner, and `make blocks` runs every block bench in `benches/blocks/` at tt on the schematics (the decks find the kit through `$PDK_ROOT`). `make layout` draws the seven analog blocks into `build/gds/`, `flow/run.sh` takes the search through OpenROAD into `build/flow/`, and `make crossings`, `make mismatch`, `make noise-shares`, `make standby` and `make touchstone` run the studies that CI leaves out. `make touchstone` fits the model at every corner and writes `build/arona_CORNER.s2p`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: core, buffer, balun, bias, DAC, replica, comparator, and the top level that wires them |
-| `layout/` | the layout scripts of the core and buffer, their few drawing functions, and the PNG renderer |
+| `layout/` | one layout script for each of the seven analog blocks, their few drawing functions, and the PNG renderer |
 | `rtl/` | the search (`arona_sar.sv`) and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow script of the search, its configuration and SDC |
 | `model/` | the Verilog-A model and the script of its records and Touchstone files |
