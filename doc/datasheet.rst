@@ -184,7 +184,7 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/arona.toml``, run by
-``.ci/run`` through ``make test`` from a clean clone of commit 4b571cd on
+``.ci/run`` through ``make test`` from a clean clone of commit d7b9c28 on
 2026-12-24, at the five locked corners. All seven analog blocks (core,
 output buffer, balun, bias block, DAC, replica and comparator) and the kit's
 buffer cells between the search and the analog blocks are simulated from
@@ -265,8 +265,8 @@ Single-ended mode, DIFF low, RFOUT into 50 ohm:
      - 11 or more
      - 17.39
      - 17.31
-     - 18.50
-     - 16.72
+     - 18.51
+     - 16.73
      - 15.07
    * - supply power after calibration (mW)
      - 42 or less
@@ -381,7 +381,7 @@ raises it again.
    * - Rin at 200 MHz after trim, DIFF high from power-up (ohm)
      - 42.5 to 57.5
      - 49.5
-     - 48.9
+     - 49.0
      - 47.9
      - 50.1
      - 50.6
@@ -588,8 +588,8 @@ card that carries the parameters below.
      - white noise current at the pin
 
 The ``model`` bench fits the parameters at each corner from the core and the
-buffer alone, fed by the currents that the bias block and the DAC give at the
-calibrated code, and then compares the model with the whole RF path in the
+buffer alone, fed by the currents that the bias block and the DAC give them
+at the calibrated code, and then compares the model with the whole RF path in the
 same port bench. The fit never sees the wiring between the blocks, the bias
 and DAC output impedances, or the replica and comparator loads, so a fault
 there shows as a model error.
@@ -607,7 +607,7 @@ there shows as a model error.
      - vnoise (nV/rtHz)
      - inoise (pA/rtHz)
    * - tt
-     - 19.88
+     - 19.89
      - 1887
      - 20.2
      - 1042
@@ -616,23 +616,23 @@ there shows as a model error.
      - 0.340
      - 11.52
    * - ss_hot
-     - 18.40
-     - 2077
-     - 16.0
-     - 865
-     - 1.29
-     - 14.2
-     - 0.498
-     - 8.22
-   * - ss_cold
-     - 19.79
+     - 19.90
      - 2022
-     - 21.8
-     - 1232
-     - 1.23
+     - 20.9
+     - 991
+     - 1.22
+     - 14.2
+     - 0.426
+     - 9.57
+   * - ss_cold
+     - 20.27
+     - 1957
+     - 24.4
+     - 1271
+     - 1.21
      - 12.6
-     - 0.305
-     - 8.56
+     - 0.293
+     - 8.97
    * - ff_cold
      - 19.79
      - 1830
@@ -643,14 +643,14 @@ there shows as a model error.
      - 0.265
      - 11.87
    * - ff_hot
-     - 19.67
-     - 1860
-     - 14.5
-     - 768
+     - 19.30
+     - 1842
+     - 14.6
+     - 764
      - 2.04
      - 11.1
-     - 0.410
-     - 13.84
+     - 0.411
+     - 13.92
 
 cout came out at 0 fF at every corner, because the follower's output looks
 slightly inductive over the band. The model's errors against the transistors
@@ -665,39 +665,39 @@ are given in model minus transistors:
      - S11 error at 0.2 / 0.9 / 1.6 GHz
      - NF error at 0.2 / 0.9 / 1.6 GHz
    * - tt
-     - 17.90 dB
-     - 0.09 dB
-     - -0.89 / -0.42 / -0.03 dB
+     - 17.87 dB
+     - 0.12 dB
+     - -0.89 / -0.40 / 0.01 dB
      - -0.09 / -0.01 / -0.06 dB
    * - ss_hot
-     - 17.92 dB
-     - -0.53 dB
-     - 0.22 / -0.00 / 0.57 dB
-     - 0.20 / 0.33 / 0.39 dB
+     - 17.93 dB
+     - 0.13 dB
+     - -1.19 / -0.46 / 0.05 dB
+     - -0.10 / -0.02 / -0.09 dB
    * - ss_cold
-     - 19.20 dB
-     - -0.05 dB
-     - -0.94 / -0.23 / 0.32 dB
-     - -0.07 / 0.01 / -0.01 dB
+     - 19.17 dB
+     - 0.13 dB
+     - -1.19 / -0.51 / 0.03 dB
+     - -0.08 / -0.01 / -0.07 dB
    * - ff_cold
-     - 17.12 dB
-     - 0.07 dB
-     - -0.60 / -0.31 / -0.04 dB
-     - -0.12 / -0.01 / -0.03 dB
+     - 17.11 dB
+     - 0.09 dB
+     - -0.60 / -0.29 / -0.01 dB
+     - -0.12 / -0.01 / -0.04 dB
    * - ff_hot
-     - 15.46 dB
-     - 0.08 dB
-     - -0.58 / -0.28 / -0.01 dB
-     - -0.13 / -0.01 / -0.05 dB
+     - 15.48 dB
+     - 0.09 dB
+     - -0.58 / -0.27 / 0.01 dB
+     - -0.12 / -0.01 / -0.05 dB
 
 The S11 errors are largest at 200 MHz, where S11 is near -22 dB and a
 fraction of an ohm moves it by a decibel. The fit does not hold the balun,
-which loads OUT with 38 fF while it is off. At ss_hot the model sits 0.53 dB
-below the path at 900 MHz and its input conductance (18.4 mS) is below the
-path's (Rin 48.7 ohm in the ``whole`` bench). The sink runs below
-saturation at that corner's calibrated current (see the design notes), which
-may make the block-alone fit with ideal bias currents sensitive; this was not
-investigated further, and the row holds with 0.47 dB to spare.
+which loads OUT with 38 fF while it is off. The core and the buffer are
+fitted at the pin currents of a DC solution of the bias block, the DAC, the
+core and the buffer together, so the sink sits where it sits in the path
+even at ss_hot, where it runs below saturation at the calibrated current;
+with the bias pins held at design-current levels the fit had read 0.53 dB
+low there (the design notes give the cause).
 
 Records on the model
 ~~~~~~~~~~~~~~~~~~~~
@@ -832,14 +832,13 @@ Crossings and mismatch
 ----------------------
 
 Every RF bench and the whole bench were run once at the crossings of the
-supply, temperature and resistor ranges (``make crossings``), with the core
-and buffer extracted and the other blocks as schematics. Every row of both
-modes is met there. The thinnest margin is the differential gain at ss,
-1.62 V, 85 C and low R, 14.57 dB against 14 dB. The trim was run over 20
-mismatch samples at ss_hot, ff_hot and ff_cold (``make mismatch``, extracted
-core and buffer): Rin stays between 45.5 and 54.7 ohm, and every sample ends
-between codes 4 and 29, at least two codes from either end. The design notes
-give both tables in full.
+supply, temperature and resistor ranges (``make crossings``), with all seven
+analog blocks extracted. Every row of both modes is met there. The thinnest
+margin is the differential gain at ss, 1.62 V, 85 C and low R, 14.15 dB
+against 14 dB. The trim was run over 20 mismatch samples at ss_hot, ff_hot
+and ff_cold (``make mismatch``, all blocks extracted): Rin stays between
+46.3 and 56.3 ohm, and every sample ends between codes 5 and 26, at least
+three codes from either end. The design notes give both tables in full.
 
 Limitations
 -----------

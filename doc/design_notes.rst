@@ -842,14 +842,71 @@ conb_1 spacing
    padding set once is lost. The padding of conb_1 is loaded before every
    stage that legalises or inserts antenna diodes.
 
+Rows on seven extracted blocks
+------------------------------
+
+Against the fourth landing, which had the core and buffer extracted and the
+other blocks as netlists with estimated wire loads, the sign-off of
+``.ci/run`` with all seven analog blocks and the kit's buffer cells extracted
+(commit d7b9c28, the same figures as the first such run at 4b571cd) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst corner
+     - Fourth landing
+     - Seven blocks extracted
+   * - S21
+     - 13.52 dB (ff_hot)
+     - 13.52 dB (ff_hot)
+   * - S11
+     - -7.92 dB (ff_hot)
+     - -7.98 dB (ff_hot)
+   * - NF
+     - 4.55 dB (ff_hot)
+     - 4.53 dB (ff_hot)
+   * - input P1dB
+     - -20.02 dBm (ss_cold)
+     - -19.98 dBm (ss_cold)
+   * - gain from VDD to RFOUT
+     - -12.83 dB (ff_hot)
+     - -12.60 dB (ff_hot)
+   * - differential gain
+     - 14.64 dB (ff_hot)
+     - 14.30 dB (ff_hot)
+   * - differential phase error
+     - 1.79 deg (ss_hot)
+     - 1.43 deg (ff_hot)
+   * - gain from VDD to OUTP - OUTN
+     - -11.94 dB (ss_hot)
+     - -11.63 dB (ss_hot)
+   * - model error
+     - 0.53 dB (ss_hot)
+     - 0.13 dB (ss_hot)
+
+Three rows lost margin. The differential gain lost 0.34 dB to the balun's
+layout, for the reason given under Crossings: the drain-gate and
+source-gate wiring of XM and the bottom plate of XCc load OUT with about
+80 fF more than the schematic did. The two supply rows lost 0.23 and
+0.31 dB. The ``supply`` bench was run at ss_hot and ff_hot with one block at
+a time back on its netlist: with the DAC's netlist the rows read 0.17 to
+0.30 dB lower, with the bias block's 0.09 to 0.22 dB lower, and the
+replica, comparator and balun moved them by 0.07 dB at most. The ripple that
+the extracted DAC and bias block add most likely comes through the
+capacitance that their wiring adds between VDD and the lines that bias the
+core's sink and inverter; it was not traced further. The replica's test ratio
+of 1.03 (see "Replica test current 1% short") moved the codes by at most
+one (ss_hot 22 instead of 23, ff_hot 20 instead of 21).
+
 Crossings
 ---------
 
 The RF benches and the whole bench were run once at the crossings of the
 specification's ranges with ``make crossings`` (``benches/crossings.toml``),
 with all seven analog blocks extracted and the kit's buffer cells from their
-netlists, after the five blocks were drawn. Every row of both modes is met
-there.
+netlists, after the five blocks were drawn, at the step limits of that time
+(1 ns for the calibration, 0.5 ns for the whole bench; see "CPU time of each
+bench"). Every row of both modes is met there.
 
 .. list-table::
    :header-rows: 1
@@ -958,7 +1015,8 @@ Mismatch
 The trim bench's 20 fixed-seed samples ran once at ss_hot, ff_hot and
 ff_cold with ``make mismatch``, with all seven analog blocks extracted, the
 kit's buffer cells from their netlists, the DAC's LSB of 1.23 uA on a
-14.8 uA base and the replica's test ratio of 1.03.
+14.8 uA base and the replica's test ratio of 1.03, with the trim bench at a
+1 ns step limit and 0.5 ns breakpoints through its tone window.
 
 .. list-table::
    :header-rows: 1
@@ -1196,79 +1254,107 @@ CPU time of each bench
 ----------------------
 
 The table gives the time of one run of each bench at tt inside the sign-off
-of ``.ci/run`` on a clean clone of commit 091e22f, read from the times of the
-run's own files (its command line when it started, its last output when it
+of ``.ci/run`` on a clean clone of commit d7b9c28, read from the times of the
+run's own files (its first file when it started, its last output when it
 ended). Each run is one ngspice thread, and signoff keeps about six runs going
 on the 8 cores, so these are wall times under that load, longer than the same
-run alone. The command benches include their own calibration
-run (about 60 s), and the RF benches now run a second analysis with DIFF high.
-The third landing's figures, measured alone with ``/usr/bin/time signoff sim``,
-stand beside them.
+run alone. The command benches include their own calibration run (84 s for
+the compression bench at tt). Every bench now simulates all seven analog
+blocks and the kit's buffer cells extracted. The first clean-clone run with
+the blocks drawn (commit 4b571cd) still used the old step limits and took
+1,826 s; its times stand in the third column.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or configuration
      - Time at tt
-     - Third landing
+     - Commit 4b571cd
+     - Fourth landing
      - Runs in a full sign-off
    * - whole
+     - 139 s
+     - 263 s
      - 224 s
-     - 138 s
      - 5 corners, and 1 more for the planted differential power fault
    * - sparams
+     - 96 s
+     - 144 s
      - 125 s
-     - 117 s
      - 5 corners
    * - noise
+     - 93 s
+     - 134 s
      - 125 s
-     - 100 s
      - 5 corners
    * - supply
+     - 80 s
+     - 139 s
      - 118 s
-     - 99 s
      - 5 corners
    * - compression
+     - 405 s
+     - 479 s
      - 472 s
-     - 223 s
      - 5 corners
    * - startup
+     - 28 s
+     - 35 s
      - 22 s
-     - 49 s (with signoff's own set-up)
      - 5 corners, and 5 more for the planted bias fault
    * - trim
+     - 79 to 105 s a sample, 88 s on average
+     - 157 s a sample on average
      - 182 to 189 s a sample
-     - about 112 s a sample
      - 20 samples at tt
    * - model
+     - 113 s
+     - 176 s
      - 89 s
-     - 106 s (with signoff's own set-up)
      - 5 corners, and 5 more for the planted wire-load fault
    * - logic
      - 1 s
      - 1 s
+     - 1 s
      - once, and once more for the planted logic fault
-   * - flow (``flow/run.sh``, two threads)
-     - not timed
-     - 99 s
-     - once
    * - ``signoff/arona_core.toml``
-     - 5 checks in 33 to 42 s each, run side by side
-     - 124 s
-     - once
-   * - ``signoff/arona_buffer.toml``
-     - under 10 s
-     - 8 s
-     - once
+     - 5 checks in 40 to 48 s each
+     - 38 to 45 s each
+     - 33 to 42 s each
+     - once, beside the main configuration
+   * - each of the other six drawn blocks
+     - 4 to 17 s a check
+     - 4 to 15 s a check
+     - under 10 s (buffer)
+     - once, beside the main configuration
 
-``.ci/run`` took 1,607 s of wall time from the clean clone with an empty HOME,
-against 1,248 s on the third landing. The compression bench doubled: its
-second sweep adds 6 input powers with DIFF high to the 12 single-ended ones,
-and the single-ended sweep itself took about 280 s at tt, with one other run
-beside it, against about 160 s before. The whole bench runs 5.7 us instead of
-4.5 us, but its tones are switched on only in the two
-0.1 us windows (see "Whole bench through the mode changes"). A trim sample
-alone takes 101 s of ngspice analysis at tt, 90 s when the balun is taken out
-of the top level, so the balun's devices cost about 11% of the
-calibration runs; the rest of the difference to 185 s is the load of the
-other runs.
+``.ci/run`` took 1,240 s of wall time from the clean clone with an empty HOME
+(spec 905 s, faults 322 s), against 1,607 s on the fourth landing and 1,826 s
+at commit 4b571cd. Three changes took the time down:
+
+- The calibration deck, the whole bench and the trim bench run at a 2 ns step
+  limit instead of 1, 0.5 and 0.5 ns. The step is set by the local
+  truncation error through the tones, so the whole bench's figures at tt did
+  not move (Rin 49.60 ohm, gains 17.39 and 18.97 dB, powers 31.51 and
+  34.28 mW), and the codes of the ``supply`` bench at the five corners were
+  the same (13, 22, 8, 7 and 20). The trim bench's single tone window is
+  short and quiet, and without help it read Rin 0.2 ohm low, so it keeps
+  breakpoints every 0.5 ns through that window; three samples at tt then
+  read 52.116, 50.674 and 48.893 ohm against 52.116, 50.672 and 48.893 ohm
+  at 0.5 ns. Timed with ``/usr/bin/time`` on two samples at tt while only
+  the core and buffer were drawn, a trim sample took 171 s of CPU at 0.5 ns
+  and 139 s at 1 ns with the breakpoints; with all seven blocks drawn it
+  took 102 s at 2 ns with them (three samples). The whole bench at tt, all
+  blocks drawn, took 277, 228 and 197 s of CPU at 0.5, 1 and 2 ns.
+- The compression bench sweeps 7 single-ended input powers (-40 dBm, then
+  -24 to -13 dBm) instead of 12. Its 1 dB point lies between -21 and
+  -18 dBm at every corner and crossing, so the points that remain are the
+  ones that it interpolates, and P1dB did not move.
+- The drawn blocks' own configurations run beside the main one in
+  ``make test``, each into its own log that is printed when it ends.
+
+Drawing the five blocks made every whole-circuit run slower: at the old step
+limits the whole bench went from 224 to 263 s at tt and the compression
+bench's calibration from about 60 to 128 s. The extracted blocks bring about
+1,060 more capacitors and about 90 more devices, most of them tied dummies
+(59 in the DAC's ring of dummy units).

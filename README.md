@@ -22,7 +22,7 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The tables are the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone of commit 4b571cd on 2026-12-24 (1,826 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all eight configurations. All seven analog blocks (core, output buffer, balun, bias block, DAC, replica and comparator) are simulated from their extracted layouts (Magic, capacitance only), and so are the kit's buffer cells between the search and the analog blocks; the sign-off's table marks every row "met", which is its word for rows whose every cell is simulated from its configured, extracted netlist. The wires between the blocks are still estimated capacitors (`arona_wires` in `spice/arona_top.spice`), because the blocks are not yet assembled into one top cell. Every figure is taken after the calibration has run on transistors at that corner; the differential figures are a second analysis with DIFF high on the same code.
+The tables are the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone of commit d7b9c28 on 2026-12-24 (1,240 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all eight configurations. All seven analog blocks (core, output buffer, balun, bias block, DAC, replica and comparator) are simulated from their extracted layouts (Magic, capacitance only), and so are the kit's buffer cells between the search and the analog blocks; the sign-off's table reads "met" for every row, with no "on the schematic", because every cell that a bench lists is simulated from its extracted layout, so the Netlist column and the sign-off agree. The wires between the blocks are still estimated capacitors (`arona_wires` in `spice/arona_top.spice`), because the blocks are not yet assembled into one top cell. Every figure is taken after the calibration has run on transistors at that corner; the differential figures are a second analysis with DIFF high on the same code.
 
 Single-ended mode (DIFF low), the specification's rows:
 
