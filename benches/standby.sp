@@ -20,8 +20,9 @@ RCLK clk_src clk 50
 VDIFF diff_src 0 pwl(0 0 200n {vdd} 2.5u {vdd} 2.501u 0)
 RDIFF diff_src diff 50
 
-* RF ports at rest
-RS1 pad 0 50
+* RF ports at rest: 50 ohm through the bench DC blocks, pad
+RS1 p1 0 50
+CB1 p1 pad 1n
 CPAD pad 0 150f
 CB2 rfout p2 1n
 RS2 p2 0 50

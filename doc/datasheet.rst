@@ -146,7 +146,7 @@ current from VDD with EN held low from power-up is given below, with the
      - 1.51 uA
      - 0.90 uA
    * - ff_hot
-     - 8.93 uA
+     - 8.94 uA
      - 6.50 uA
 
 .. image:: calibration_tt.png

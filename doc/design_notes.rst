@@ -1092,7 +1092,7 @@ All seven analog blocks and the kit's buffer cells are extracted.
      - 1.51 uA
      - 0.90 uA
    * - ff_hot
-     - 8.93 uA
+     - 8.94 uA
      - 6.50 uA
 
 Before the repair the same circuit drew 37 uA at tt and 61 uA at ff_cold
