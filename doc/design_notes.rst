@@ -558,6 +558,16 @@ Planted faults patched on a copy
    again from edits of both files and checked on a copy: each applies, draws,
    matches LVS, and the extracted netlist shows the moved gate.
 
+Rows still labelled schematic
+   With all seven blocks drawn, the sign-off's table still read "met on the
+   schematic" for every row, because the benches list the kit's
+   sky130_fd_sc_hd__buf_2 (the pin receivers and the drivers between the
+   search and the analog blocks), which was simulated from the kit's
+   netlist. Its [[cell]] entry in ``signoff/arona.toml`` now takes the kit's
+   own layout, extracted (``parasitics = "c"``), so every simulated cell is
+   extracted and the rows read "met". No run compared the two views of the
+   buffer cells bench by bench.
+
 Shorts found by LVS
    In the balun, the gate vias at the west end of XM sat under the OUTP and
    OUTN metal 2 spines of the load bars, an m3 VSS riser crossed the OUTP
