@@ -407,7 +407,8 @@ Balun design failures
      cuts the time constant to 0.18 us, and its noise at the gate is that of
      0.5 ohm at 200 MHz.
    - With EN held low and DIFF high the IP drew 37 uA at tt and 61 uA at
-     ff_cold (schematic, the 10 uA reference fed from its own source). The
+     ff_cold (schematic, the 10 uA reference fed from its own source, as the
+     fourth review round found). The
      park device XMpark followed DIFF alone, so with the bias down the gate
      G floated to the replica's diode level, about 0.64 V below VDD, and the
      36 units of XM conducted below threshold. A second minimum PMOS,
@@ -1105,8 +1106,9 @@ All seven analog blocks and the kit's buffer cells are extracted.
      - 8.94 uA
      - 6.50 uA
 
-Before the repair the same circuit drew 37 uA at tt and 61 uA at ff_cold
-with DIFF high (schematic). Every corner stays under the 10 uA that the
+Before the repair the fourth landing's schematic drew 37 uA at tt and 61 uA
+at ff_cold with DIFF high, as the fourth review round found (not rerun
+here). Every corner stays under the 10 uA that the
 top's standby rows will hold, with the least margin at ff_hot, where the
 subthreshold leakage of the fast devices at 85 C dominates. With the clock
 held low, in a run with the comparator and the kit's cells still from their
