@@ -100,12 +100,9 @@ def pick(row, first):
 
 def band(pen, strips, span, reach=()):
     """Via 1 on every listed strip under one metal 2 band, stretched to the listed risers."""
-    y0, y1 = span
-    for strip in strips:
-        strip_vias(pen, strip, y0, y1)
-    left = min([strip.left - 0.03 for strip in strips] + [x - 0.2 for x in reach])
-    right = max([strip.right + 0.03 for strip in strips] + [x + 0.2 for x in reach])
-    return pen.rect("m2", left, y0, right, y1)
+    west = min([strip.left - 0.03 for strip in strips] + [x - 0.2 for x in reach])
+    east = max([strip.right + 0.03 for strip in strips] + [x + 0.2 for x in reach])
+    return devices.band(pen, strips, *span, west=west, east=east)
 
 
 def centre(span):

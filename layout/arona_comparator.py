@@ -8,9 +8,8 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
-from devices import (BAR, ENDCAP, SD_END, SD_INNER, Row, contact_strips, cuts, diode, dummy_finger,  # noqa: E402
-                     gate_bar, label, mim, mos_row, pad, res_bar, row_width, strip_vias, tap_ring, via_stack,
-                     well_ring)
+from devices import (BAR, ENDCAP, SD_END, SD_INNER, Row, band, contact_strips, cuts, diode, dummy_finger,  # noqa: E402
+                     gate_bar, label, mim, mos_row, pad, res_bar, row_width, strip_vias, tap_ring, well_ring)
 
 OUT = "build/gds/arona_comparator.gds"
 
@@ -61,10 +60,6 @@ def vm(pen, layer, x, y0, y1, width=WIRE):
     return pen.rect(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
-def via(pen, x, y, bottom, top, size=0.4):
-    return via_stack(pen, x - size / 2, y - size / 2, x + size / 2, y + size / 2, bottom, top)
-
-
 class Tracks:
     """Metal 3 tracks in the two channels, drawn once every stub that lands on them is known."""
 
@@ -75,7 +70,7 @@ class Tracks:
         """A metal 2 stub from a point to track k of one side, with via 2 on the track."""
         target = side * -slot(k)
         hm2(pen, x, target, y)
-        via(pen, target, y, "m2", "m3")
+        pad(pen, target, y, "m2", "m3")
         self.ends.setdefault((side, k), []).append(y)
 
     def draw(self, pen):
@@ -128,20 +123,11 @@ def pair_row(pen, w, l, sides, vt="lvt"):
     return Row(diff, strips, gates, extent)
 
 
-def band(pen, strips, y0, y1, west=None, east=None):
-    """Via 1 on every listed strip between two heights, under one metal 2 band."""
-    for strip in strips:
-        strip_vias(pen, strip, y0, y1)
-    left = min(strip.left for strip in strips) - 0.03 if west is None else west
-    right = max(strip.right for strip in strips) + 0.03 if east is None else east
-    return pen.rect("m2", left, y0, right, y1)
-
-
 def bar_pad(pen, gate, x, top="m2"):
     """A via stack on a gate bar's metal 1, centred on the bar."""
     y = (gate.bottom + gate.top) / 2
     pen.rect("m1", min(gate.left, x - 0.2), gate.bottom, max(gate.right, x + 0.2), gate.top)
-    return via(pen, x, y, "m1", top)
+    return pad(pen, x, y, "m1", top)
 
 
 def drop_top(pen, capm, side, at, land):
@@ -158,7 +144,7 @@ def drop_top(pen, capm, side, at, land):
     else:
         x, y = at, capm.top + land
         pen.rect("m4", x - 0.3, capm.top - 1.0, x + 0.3, y + 0.2)
-    via(pen, x, y, "m2", "m4", 0.5)
+    pad(pen, x, y, "m2", "m4", 0.5)
     return x, y
 
 
@@ -183,7 +169,7 @@ def column(pen, x, n_w, p_w, east=False, n_source="vss", n_drain=True):
     else:
         cx = ns.center().x
         pen.rect("m1", ns.left, ns.top - 0.1, ns.right, Y_N + n_w + 1.25)
-        out["source"] = via(pen, cx, Y_N + n_w + 1.05, "m1", "m2")
+        out["source"] = pad(pen, cx, Y_N + n_w + 1.05, "m1", "m2")
     pen.rect("m1", ps.left, Y_P - 1.1, ps.right, ps.bottom + 0.1)
 
     # join the gates on a riser
@@ -197,9 +183,9 @@ def column(pen, x, n_w, p_w, east=False, n_source="vss", n_drain=True):
     low = Y_N + 0.1 if n_drain else Y_P - 1.0
     if n_drain:
         pen.rect("m1", nd.left, nd.top - 0.1, nd.right, Y_N + n_w + 0.65)
-        via(pen, dx, Y_N + n_w + 0.45, "m1", "m2")
+        pad(pen, dx, Y_N + n_w + 0.45, "m1", "m2")
     pen.rect("m1", pd.left, Y_P - 0.65, pd.right, pd.bottom + 0.1)
-    via(pen, dx, Y_P - 0.45, "m1", "m2")
+    pad(pen, dx, Y_P - 0.45, "m1", "m2")
     out["drain"] = vm(pen, "m2", dx, low, Y_P + p_w - 0.1, 0.26)
     out["n"], out["p"] = n, p
     return out
@@ -209,7 +195,7 @@ def hop(pen, y, risers):
     """A metal 3 level joining metal 2 risers (or pads) at one height."""
     xs = [r.center().x for r in risers]
     for x in xs:
-        via(pen, x, y, "m2", "m3")
+        pad(pen, x, y, "m2", "m3")
     return pen.rect("m3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 
 
@@ -223,7 +209,7 @@ def draw_flank(pen, tracks):
     print("draw the auto-zero switches")
     well_ring(pen, -28.45, 1.0, -26.45, Y_B_TOP)
     ring_x = -26.535
-    via(pen, ring_x, Y_P + 0.8, "m1", "m2")
+    pad(pen, ring_x, Y_P + 0.8, "m1", "m2")
     hm2(pen, ring_x, -RING_X + 0.085, Y_P + 0.8)
 
     # draw each switch: strip 0 pad low, strip 1 pad lower, gate pad above
@@ -233,8 +219,8 @@ def draw_flank(pen, tracks):
         first, second = row.strips
         pen.rect("m1", first.left, y - 0.7, first.right, first.bottom + 0.1)
         pen.rect("m1", second.left, y - depth - 0.2, second.right, second.bottom + 0.1)
-        via(pen, first.center().x, y - 0.5, "m1", "m2")
-        via(pen, second.center().x, y - depth, "m1", "m2")
+        pad(pen, first.center().x, y - 0.5, "m1", "m2")
+        pad(pen, second.center().x, y - depth, "m1", "m2")
         gate = bar_pad(pen, row.gates["top"], -27.6)
         stub(pen, -1, nets[0], first.center().x, y - 0.5)
         stub(pen, -1, nets[1], second.center().x, y - depth)
@@ -283,7 +269,7 @@ def draw_flank(pen, tracks):
     x, y = drop_top(pen, capms["cd"], "north", capms["cd"].center().x, 1.7)
     vm(pen, "m2", x, y, LEVELS["azr"])
     pen.rect("m3", EDGE + 0.2, 50.2, EDGE + 0.9, 51.2)
-    via(pen, EDGE + 0.6, 50.7, "m2", "m3")
+    pad(pen, EDGE + 0.6, 50.7, "m2", "m3")
     hm2(pen, EDGE + 0.6, -RING_X + 0.085, 50.7)
 
     # XCl3: top plate (a3) out east to track 5
@@ -295,7 +281,7 @@ def draw_flank(pen, tracks):
     x, y = drop_top(pen, capms["c3"], "east", Y_STAGE[2] - 0.505, LAND - EDGE)
     stub(pen, -1, 4, x, y)
     pen.rect("m3", EDGE + 0.2, 37.5, EDGE + 0.9, 38.8)
-    via(pen, EDGE + 0.6, Y_STAGE[1] + 0.45, "m2", "m3")
+    pad(pen, EDGE + 0.6, Y_STAGE[1] + 0.45, "m2", "m3")
     stub(pen, -1, 3, EDGE + 0.6, Y_STAGE[1] + 0.45)
 
     # XC2: top plate (g2) out south to track 2, bottom plate (a1) by a tab to track 1 and R1
@@ -303,7 +289,7 @@ def draw_flank(pen, tracks):
     stub(pen, -1, 2, x, y)
     corner = capms["c2"].left
     pen.rect("m3", corner - 0.2, 35.6, corner + 0.6, 36.8)
-    via(pen, corner + 0.2, 35.95, "m2", "m3")
+    pad(pen, corner + 0.2, 35.95, "m2", "m3")
     stub(pen, -1, 1, corner + 0.2, 35.9)
 
 
@@ -327,7 +313,7 @@ def build():
         mim(pen.at(left, 2.0), INPUT_CAP, INPUT_CAP)
         x = side * SLOT0
         pen.rect("m4", x - 0.3, 2.0 + INPUT_CAP - 1.0, x + 0.3, 25.85)
-        via(pen, x, 25.65, "m3", "m4")
+        pad(pen, x, 25.65, "m3", "m4")
         tracks.ends.setdefault((side, 0), []).append(25.65)
     label(pen, "m3", -12.0, 1.9, "INP")
     label(pen, "m3", 12.0, 1.9, "INN")
@@ -342,7 +328,7 @@ def build():
     print("draw ring A, the tail row and the preamplifiers")
     tap_ring(pen, -RING_X, Y_RING, RING_X, Y_A_TOP)
     vm(pen, "m2", 0.0, 0.0, Y_RING + 0.3, 0.6)
-    via(pen, 0.0, Y_RING + 0.085, "m1", "m2", 0.6)
+    pad(pen, 0.0, Y_RING + 0.085, "m1", "m2", 0.6)
 
     # draw the tail row: dummies, XMt1a, XMt1b, XMt2, XMb, XMt3, XMt1c, XMt1d, dummies
     tail_width = row_width(TAIL["w"], TAIL["l"], 16)
@@ -353,7 +339,7 @@ def build():
     tail1 = band(pen, [tail.strips[i] for i in (2, 4, 12, 14)], Y_TAIL + 1.2, Y_TAIL + 1.7)
     for index in (6, 10):
         strip = tail.strips[index]
-        via(pen, strip.center().x, Y_TAIL + 0.45, "m1", "m3")
+        pad(pen, strip.center().x, Y_TAIL + 0.45, "m1", "m3")
 
     # take IB_CMP from the tail gate bar to the west edge
     gate = tail.gates["top"]
@@ -390,9 +376,9 @@ def build():
         # Put each device's drain band next to its own gate bar, so that both see the same coupling.
         band(pen, sources, y + 1.25, y + 1.75, west=min(tail_x - 0.2, sources[0].left - 0.03),
              east=max(tail_x + 0.2, sources[-1].right + 0.03))
-        via(pen, tail_x, y + 1.5, "m2", "m3")
+        pad(pen, tail_x, y + 1.5, "m2", "m3")
         if index == 0:
-            via(pen, 0.0, tail1.center().y, "m2", "m3")
+            pad(pen, 0.0, tail1.center().y, "m2", "m3")
             vm(pen, "m3", 0.0, tail1.center().y, y + 1.5, 0.4)
         else:
             vm(pen, "m3", tail_x, Y_TAIL + 0.45, y + 1.5, 0.4)
@@ -413,14 +399,14 @@ def build():
     band(pen, [latch_tail.strips[0], latch_tail.strips[2]], Y_LATCH_TAIL + 0.2, Y_LATCH_TAIL + 0.7,
          west=-RING_X, east=RING_X)
     for x in (-RING_X + 0.085, RING_X - 0.085):
-        via(pen, x, Y_LATCH_TAIL + 0.45, "m1", "m2")
+        pad(pen, x, Y_LATCH_TAIL + 0.45, "m1", "m2")
 
     # Add p+ tap stripes beside the preamplifiers and the input pair, tied to the latch tail's VSS band,
     # because their middle lies more than 15 um from ring A (LU.2).
     for side in (-1, 1):
         x0 = 6.9 if side > 0 else -7.31
         devices.tap_stripe(pen, x0, 31.0, x0 + 0.41, 55.5)
-        via(pen, x0 + 0.205, Y_LATCH_TAIL + 0.45, "m1", "m2")
+        pad(pen, x0 + 0.205, Y_LATCH_TAIL + 0.45, "m1", "m2")
     strip_vias(pen, latch_tail.strips[1], Y_LATCH_TAIL + 1.2, Y_LATCH_TAIL + 1.7)
     vm(pen, "m2", 0.0, Y_LATCH_TAIL + 1.2, Y_INPUT + 0.7, 0.26)
 
@@ -438,9 +424,9 @@ def build():
     # take a3 from the third stage's drain bands up to the input gates
     for side, drains_y in ((-1, Y_STAGE[2] + 2.55), (1, Y_STAGE[2] + 0.45)):
         x = side * 3.0
-        via(pen, x, drains_y, "m2", "m3")
+        pad(pen, x, drains_y, "m2", "m3")
         gate = inputs[side].gates["bottom"]
-        via(pen, x, gate.center().y, "m1", "m3")
+        pad(pen, x, gate.center().y, "m1", "m3")
         vm(pen, "m3", x, drains_y, gate.center().y, 0.4)
 
     # draw the regenerative pair and its PMOS as two mirrored columns
@@ -458,7 +444,7 @@ def build():
         nd, ns, pd, ps = n.strips[outer], n.strips[inner], p.strips[outer], p.strips[inner]
         strip_vias(pen, nd, Y_N + 1.2, Y_N + 1.7)
         pen.rect("m1", pd.left, Y_P - 0.65, pd.right, pd.bottom + 0.1)
-        via(pen, pd.center().x, Y_P - 0.45, "m1", "m2")
+        pad(pen, pd.center().x, Y_P - 0.45, "m1", "m2")
         drain_riser = vm(pen, "m2", nd.center().x, Y_N + 0.7, Y_P + 1.9, 0.26)
         strip_vias(pen, ns, Y_N + 0.2, Y_N + 0.7)
         vm(pen, "m2", ns.center().x, x_bands[side].bottom, Y_N + 0.7, 0.26)
@@ -476,7 +462,7 @@ def build():
         pen.rect("m1", vdd_strip.left, Y_P - 1.1, vdd_strip.right, vdd_strip.bottom + 0.1)
         for strip, depth in ((l_strip, 0.45), (x_strip, 0.45)):
             pen.rect("m1", strip.left, Y_P - depth - 0.2, strip.right, strip.bottom + 0.1)
-            via(pen, strip.center().x, Y_P - depth, "m1", "m2")
+            pad(pen, strip.center().x, Y_P - depth, "m1", "m2")
         # reset of x: down to the x band
         vm(pen, "m2", x_strip.center().x, x_bands[side].bottom, Y_P - 0.45, 0.26)
         resets[side] = {"row": row, "l": vm(pen, "m2", l_strip.center().x, Y_P - 1.2, Y_P - 0.45, 0.26)}
@@ -486,13 +472,13 @@ def build():
     west_gate, east_gate = resets[-1]["row"].gates["top"], resets[1]["row"].gates["top"]
     latch_y = west_gate.center().y
     for gate in (west_gate, east_gate):
-        via(pen, gate.center().x, latch_y, "m1", "m3")
+        pad(pen, gate.center().x, latch_y, "m1", "m3")
     pen.rect("m3", west_gate.center().x - 0.2, latch_y - 0.2, east_gate.center().x + 0.2, latch_y + 0.2)
-    via(pen, 0.0, latch_y, "m2", "m3")
-    via(pen, 0.0, Y_N - 0.4, "m2", "m3")
+    pad(pen, 0.0, latch_y, "m2", "m3")
+    pad(pen, 0.0, Y_N - 0.4, "m2", "m3")
     vm(pen, "m2", 0.0, Y_N - 0.4, latch_y, 0.26)
     tail_gate = latch_tail.gates["bottom"]
-    via(pen, 0.0, tail_gate.center().y, "m1", "m3")
+    pad(pen, 0.0, tail_gate.center().y, "m1", "m3")
     vm(pen, "m3", 0.0, tail_gate.center().y, Y_N - 0.4, 0.4)
     vm(pen, "m3", 0.0, latch_y, Y_TOP, 0.4)
     label(pen, "m3", 0.0, Y_TOP - 0.2, "LATCH")
@@ -501,12 +487,12 @@ def build():
     print("draw ring B and the logic")
     well_ring(pen, -RING_X, Y_A_TOP + 0.48, RING_X, Y_B_TOP)
     for x in (-18.0, 18.0):
-        via(pen, x, Y_B_TOP - 0.085, "m1", "m3")
+        pad(pen, x, Y_B_TOP - 0.085, "m1", "m3")
         vm(pen, "m3", x, Y_B_TOP - 0.085, Y_TOP, 0.4)
-        via(pen, x, Y_TOP - 0.4, "m2", "m3")
+        pad(pen, x, Y_TOP - 0.4, "m2", "m3")
     for side in (-1, 1):
-        via(pen, side * (RING_X - 0.085), Y_P + 0.8, "m1", "m2")
-        via(pen, side * (RING_X - 0.085), 50.7, "m1", "m2")
+        pad(pen, side * (RING_X - 0.085), Y_P + 0.8, "m1", "m2")
+        pad(pen, side * (RING_X - 0.085), 50.7, "m1", "m2")
 
     # draw the logic columns, west from the latch outwards, east mirrored
     def west(i):
@@ -535,7 +521,7 @@ def build():
     for a, b in ((b_a, b_b), (q_a, q_b)):
         nd = b["n"].strips[0 if a is b_a else 1]
         pen.rect("m1", nd.left, nd.top - 0.1, nd.right, Y_N + 0.84 + 1.25)
-        pad_b = via(pen, nd.center().x, Y_N + 0.84 + 1.05, "m1", "m2")
+        pad_b = pad(pen, nd.center().x, Y_N + 0.84 + 1.05, "m1", "m2")
         hop(pen, Y_N + 0.84 + 1.05, [a["source"], pad_b])
 
     # logic nets on metal 3 levels
@@ -564,14 +550,14 @@ def build():
 
     # north levels: azr, azb1, azb2, azb3 on metal 2, risers on metal 3
     def riser(x, y0, level):
-        via(pen, x, y0, "m2", "m3")
+        pad(pen, x, y0, "m2", "m3")
         vm(pen, "m3", x, y0, LEVELS[level], 0.3)
-        via(pen, x, LEVELS[level], "m2", "m3")
+        pad(pen, x, LEVELS[level], "m2", "m3")
 
     def head_riser(head, level, x):
-        via(pen, x, head.center().y, "m1", "m3")
+        pad(pen, x, head.center().y, "m1", "m3")
         vm(pen, "m3", x, head.center().y, LEVELS[level], 0.4)
-        via(pen, x, LEVELS[level], "m2", "m3")
+        pad(pen, x, LEVELS[level], "m2", "m3")
 
     top_of = {name: c["drain"].top - 0.2 for name, c in (("iaz", iaz), ("id2b", id2b), ("id3b", id3b))}
     # Offset the pads of neighbouring risers apart, so that their metal 3 keeps its spacing.
@@ -591,7 +577,7 @@ def build():
                                     ("azb3", (slot(8), -slot(8)))):
         hm2(pen, west_x, east_x, LEVELS[level])
         for side, x in ((-1, west_x), (1, east_x)):
-            via(pen, x, LEVELS[level], "m2", "m3")
+            pad(pen, x, LEVELS[level], "m2", "m3")
             tracks.ends[(side, 6 + ("azb1", "azb2", "azb3").index(level))].append(LEVELS[level])
     for side in (-1, 1):
         head = delay_heads[side][0 if side < 0 else 1]
@@ -600,11 +586,11 @@ def build():
 
     # take AZ and OUT to the north edge
     az_x = iaz["gate"].center().x - 0.1
-    via(pen, az_x, iaz["gate"].top - 0.2, "m2", "m3")
+    pad(pen, az_x, iaz["gate"].top - 0.2, "m2", "m3")
     vm(pen, "m3", az_x, iaz["gate"].top - 0.2, Y_TOP, 0.3)
     label(pen, "m3", az_x, Y_TOP - 0.2, "AZ")
     out_x = drive["drain"].center().x + 0.1
-    via(pen, out_x, drive["drain"].top - 0.2, "m2", "m3")
+    pad(pen, out_x, drive["drain"].top - 0.2, "m2", "m3")
     vm(pen, "m3", out_x, drive["drain"].top - 0.2, Y_TOP, 0.3)
     label(pen, "m3", out_x, Y_TOP - 0.2, "OUT")
 

@@ -114,11 +114,12 @@ def strip_vias(pen, strip, y0, y1):
 
 
 def band(pen, strips, y0, y1, west=None, east=None):
-    """Via 1 on every listed strip between two heights, under one metal 2 band."""
+    """Via 1 on every listed strip between two heights, under one metal 2 band from the westmost strip
+    (or west) to the eastmost one (or east)."""
     for strip in strips:
         strip_vias(pen, strip, y0, y1)
-    left = strips[0].left - 0.03 if west is None else west
-    right = strips[-1].right + 0.03 if east is None else east
+    left = min(strip.left for strip in strips) - 0.03 if west is None else west
+    right = max(strip.right for strip in strips) + 0.03 if east is None else east
     return pen.rect("m2", left, y0, right, y1)
 
 
