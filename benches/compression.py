@@ -2,6 +2,7 @@
 """ARONA input compression bench"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,78 +11,119 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from arona import bench, measure, spice  # noqa: E402
 
 TONE = 900e6
-# The small-signal step, then steps about the 1 dB point, which lies between -21 and -18 dBm at every corner
-POWERS_DBM = [-40, -24, -22, -20, -18, -16, -13]
-# DIFF high compresses beyond -20 dBm at every corner, so its sweep keeps the upper steps only.
-DIFF_POWERS_DBM = [-40, -22, -20, -18, -16, -13]
-CYCLES = 8
-SETTLE_CYCLES = 6
+SMALL_DBM = -40
+# Steps of 2 dB about the 1 dB point, which lies between -23 and -19 dBm at every corner on the schematic
+# and between -21 and -18 dBm on the extracted blocks, whose gain is about 1 dB lower
+SCHEMATIC_STEPS_DBM = [-24, -22, -20, -18]
+EXTRACTED_STEPS_DBM = [-22, -20, -18]
+READ_CYCLES = 9
+# Settling before each pair of read windows, in periods. Under a large tone the DC blocks, the follower's
+# gate and sink bias and the core's bias filters move the operating point for about 100 ns after the tone
+# starts, and each 2 dB step moves it again by a part of that.
+SMALL_SETTLE = 27
+FIRST_SETTLE = 108
+STEP_SETTLE = 72
+SETTLED_DB = 0.01
+STEP = 20e-12
+# The four staircases run side by side, each ngspice on one thread
+PARALLEL_RUNS = 4
 
 
-def deck(corner, code, amplitudes):
-    stop = (CYCLES + SETTLE_CYCLES) / TONE
-    runs = "\n".join(f"alter VS1 sin = [ 0 {amplitude:.6g} {TONE:g} 0 ]\ntran 4p {stop:.6g} 0 8p\nwrite tone{index}.raw v(p2)"
-                     for index, amplitude in enumerate(amplitudes))
-    return f"""ARONA compression at 900 MHz
-{corner.includes()}
+def stairs(schematic):
+    """(input power in dBm, end time of its stair in s) for the small-signal stair and each step."""
+    steps = SCHEMATIC_STEPS_DBM if schematic else EXTRACTED_STEPS_DBM
+    settles = [SMALL_SETTLE, FIRST_SETTLE] + [STEP_SETTLE] * (len(steps) - 1)
+    ends = np.cumsum([settle + 2 * READ_CYCLES for settle in settles]) / TONE
+    return list(zip([SMALL_DBM] + steps, ends))
+
+
+def amplitude_of(power):
+    # available power from a 50 ohm source of EMF amplitude A is A^2 / 400 ohm
+    return np.sqrt(400 * 1e-3 * 10 ** (power / 10))
+
+
+def source(schematic):
+    """The tone source as a chain of SIN sources, each adding its stair's amplitude step from the start of
+    that stair, a whole number of periods, so that every step lands on a zero crossing."""
+    lines, start, previous = ["* tone source, one amplitude step a stair"], 0.0, 0.0
+    nodes = ["src1"] + [f"tone{index}" for index in range(1, len(stairs(schematic)))] + ["0"]
+    for index, (power, end) in enumerate(stairs(schematic)):
+        amplitude = amplitude_of(power)
+        lines.append(f"VS1_{index} {nodes[index]} {nodes[index + 1]} sin(0 {amplitude - previous:.6g} {TONE:g} {start:.9g})")
+        previous, start = amplitude, end
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, code, schematic):
+    netlist = "schematic" if schematic else "extracted"
+    return f"""ARONA compression at 900 MHz, {netlist} blocks
+{corner.includes(schematic)}
 VDD vdd 0 {corner.vdd}
 {bench.rf_path(corner, code)}
-{bench.PORTS}VS1 src1 0 sin(0 1m {TONE:g} 0)
-VS2 src2 0 0
+{bench.PORTS}{source(schematic)}VS2 src2 0 0
 
 .control
 set num_threads=1
 set filetype=ascii
-{runs}
+tran {STEP:g} {stairs(schematic)[-1][1]:.9g} 0 {STEP:g}
+write tones.raw v(p2)
 quit
 .endc
 .end
 """
 
 
-def differential_deck(corner, code, amplitudes):
-    text = bench.with_diff_high(deck(corner, code, amplitudes), corner, code,
-                                ("ARONA compression at 900 MHz\n", "ARONA compression at 900 MHz, DIFF high\n"))
+def differential_deck(corner, code, schematic):
+    netlist = "schematic" if schematic else "extracted"
+    title = f"ARONA compression at 900 MHz, {netlist} blocks\n"
+    text = bench.with_diff_high(deck(corner, code, schematic), corner, code,
+                                (title, title.replace(" blocks\n", " blocks, DIFF high\n")))
     return text.replace(" v(p2)\n", " v(outp) v(outn)\n")
 
 
-def tone(plot, name):
-    return measure.phasor(spice.vector(plot, "time"), spice.vector(plot, name), TONE, CYCLES)
+def output_powers(folder, schematic, differential):
+    """Output power (dBm) at the end of each stair: into the 50 ohm port at RFOUT, or of OUTP - OUTN
+    across 100 ohm."""
+    plot = spice.read_raw(Path(folder) / "tones.raw")[0]
+    time = spice.vector(plot, "time")
+
+    def tone(name, end):
+        return measure.settled_phasor(time, spice.vector(plot, name), TONE, READ_CYCLES, end, SETTLED_DB)
+
+    if differential:
+        return [float(measure.differential_dbm(tone("v(outp)", end), tone("v(outn)", end))) for _, end in stairs(schematic)]
+    return [float(measure.dbm(tone("v(p2)", end))) for _, end in stairs(schematic)]
 
 
-def output_powers(folder, differential=False):
-    """Output power (dBm) of each tone run, in the order of POWERS_DBM (DIFF_POWERS_DBM): into the 50 ohm
-    port at RFOUT, or of OUTP - OUTN across 100 ohm."""
-    output = []
-    for index, _ in enumerate(DIFF_POWERS_DBM if differential else POWERS_DBM):
-        plot = spice.read_raw(folder / f"tone{index}.raw")[0]
-        if differential:
-            output.append(float(measure.differential_dbm(tone(plot, "v(outp)"), tone(plot, "v(outn)"))))
-        else:
-            output.append(measure.dbm(tone(plot, "v(p2)")))
-    return output
-
-
-def compression_point(powers, output, what):
+def compression_point(output, schematic, what):
+    powers = [power for power, _ in stairs(schematic)]
     for power, level in zip(powers, output):
         print(f"  {power:6.1f} dBm in, {level:7.2f} dBm out {what}", flush=True)
     return measure.input_p1db(powers, output)
 
 
-def amplitudes_of(powers):
-    # available power from a 50 ohm source of EMF amplitude A is A^2 / 400 ohm
-    return [np.sqrt(400 * 1e-3 * 10 ** (power / 10)) for power in powers]
-
-
 def run(corner):
-    code, folder = bench.run_calibrated(corner, "compression", f"900 MHz transients at {len(POWERS_DBM)} powers",
-                                        lambda code: deck(corner, code, amplitudes_of(POWERS_DBM)))
-    figures = {"ip1db_dbm": compression_point(POWERS_DBM, output_powers(folder), "at RFOUT")}
-
-    folder = bench.run_differential(corner, code, f"900 MHz transients at {len(DIFF_POWERS_DBM)} powers",
-                                    differential_deck(corner, code, amplitudes_of(DIFF_POWERS_DBM)))
-    output = output_powers(folder, differential=True)
-    return figures | {"diff_ip1db_dbm": compression_point(DIFF_POWERS_DBM, output, "across OUTP - OUTN"), "code": code}
+    # The schematic runs on the code that the search reached on the extracted blocks, which is the code
+    # that the part holds at this corner.
+    code, _ = bench.calibrate(corner)
+    runs = {
+        "ip1db_extracted_dbm": ("compression", False, False, "at RFOUT, extracted"),
+        "diff_ip1db_extracted_dbm": ("differential", False, True, "across OUTP - OUTN, extracted"),
+        "ip1db_dbm": ("compression_schematic", True, False, "at RFOUT, schematic"),
+        "diff_ip1db_dbm": ("differential_schematic", True, True, "across OUTP - OUTN, schematic"),
+    }
+    print(f"900 MHz staircases at {corner.name}, code {code}: {', '.join(name for name, *_ in runs.values())}",
+          flush=True)
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        done = {figure: pool.submit(spice.run, (differential_deck if differential else deck)(corner, code, schematic),
+                                    corner.folder / name, name)
+                for figure, (name, schematic, differential, _) in runs.items()}
+    figures = {}
+    for figure, (name, schematic, differential, what) in runs.items():
+        done[figure].result()
+        print(f"{name}:", flush=True)
+        figures[figure] = compression_point(output_powers(corner.folder / name, schematic, differential), schematic, what)
+    return figures | {"code": code}
 
 
 if __name__ == "__main__":

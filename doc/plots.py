@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 from arona import bench, measure, spice  # noqa: E402
-from compression import POWERS_DBM, TONE, output_powers  # noqa: E402
+from compression import TONE, output_powers, stairs  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 NETLIST = "every block extracted"
@@ -89,16 +89,21 @@ def rf_corners_plot(spec):
 
 
 def compression_plot(spec):
-    """Output power and gain at 900 MHz against input power, with each corner's input P1dB."""
+    """Output power and gain at 900 MHz against input power at RFOUT, with each corner's input P1dB:
+    solid on the schematic, which the specification's row names, dashed on the extracted blocks."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for colour, corner in enumerate(CORNERS):
-        output = np.array(output_powers(spec / "compression" / corner / "compression"))
-        gain = output - POWERS_DBM
-        p1db = measure.input_p1db(POWERS_DBM, output)
-        top.plot(POWERS_DBM, output, color=f"C{colour}", marker=".", linewidth=1)
-        top.plot(p1db, p1db + gain[0] - 1, color=f"C{colour}", marker="o", markerfacecolor="none")
-        bottom.plot(POWERS_DBM, gain, color=f"C{colour}", marker=".", linewidth=1, label=f"{corner}, P1dB {p1db:.1f} dBm")
-        bottom.plot(p1db, gain[0] - 1, color=f"C{colour}", marker="o", markerfacecolor="none")
+        for folder, schematic, style in (("compression_schematic", True, "-"), ("compression", False, "--")):
+            powers = np.array([power for power, _ in stairs(schematic)])
+            output = np.array(output_powers(spec / "compression" / corner / folder, schematic, differential=False))
+            gain = output - powers
+            p1db = measure.input_p1db(powers, output)
+            label = f"{corner}, P1dB {p1db:.1f} dBm" if style == "-" else None
+            top.plot(powers, output, style, color=f"C{colour}", marker=".", linewidth=1)
+            bottom.plot(powers, gain, style, color=f"C{colour}", marker=".", linewidth=1, label=label)
+            if style == "-":
+                top.plot(p1db, p1db + gain[0] - 1, color=f"C{colour}", marker="o", markerfacecolor="none")
+                bottom.plot(p1db, gain[0] - 1, color=f"C{colour}", marker="o", markerfacecolor="none")
 
     top.set_ylabel("output power (dBm)")
     top.grid(True, linewidth=0.3)
@@ -106,7 +111,7 @@ def compression_plot(spec):
     bottom.set_ylabel("gain (dB)")
     bottom.grid(True, linewidth=0.3)
     bottom.legend(loc="lower left", fontsize=8)
-    fig.suptitle(f"ARONA compression at {TONE / 1e6:g} MHz, {NETLIST}")
+    fig.suptitle(f"ARONA compression at {TONE / 1e6:g} MHz, schematic (solid) and extracted (dashed)")
     fig.tight_layout()
     return fig
 

@@ -254,22 +254,23 @@ def build():
     tap_ring(pen, 0.0, 0.0, east, RING_TOP)
     well_ring(pen, 0.0, WELL_BOTTOM, east, WELL_TOP)
 
-    # draw the PMOS mirrors: bp part with XMpr in the middle, bpc part with XMp2 in the middle
+    # draw the PMOS mirrors: bp part with XMpr in the middle and XMbuf at its east end,
+    # bpc part with XMp2 in the middle
     print("draw the PMOS mirrors")
     bp_row = place(pen, TAP + 0.7, ROW_P, [("cas_w", 5, "first"), ("cmp_w", 2, ""), ("pr", 2, ""),
-                                           ("cmp_e", 2, ""), ("cas_e", 4, ""), ("rep", 3, "last")],
+                                           ("cmp_e", 2, ""), ("cas_e", 4, ""), ("rep", 2, ""), ("buf", 11, "last")],
                    PMOS_W, PMOS_L, "pfet", "bottom")
-    bpc_row = place(pen, bp_row["rep"].diff.right + 1.0, ROW_P,
-                    [("bal_w", 6, "first"), ("buf_w", 5, ""), ("p1_w", 1, ""), ("p2", 2, ""), ("p1_e", 1, ""),
-                     ("buf_e", 5, ""), ("bal_e", 6, "last")], PMOS_W, PMOS_L, "pfet", "bottom")
+    bpc_row = place(pen, bp_row["buf"].diff.right + 1.0, ROW_P,
+                    [("bal_w", 6, "first"), ("p1_w", 1, ""), ("p2", 2, ""), ("p1_e", 1, ""), ("bal_e", 6, "last")],
+                    PMOS_W, PMOS_L, "pfet", "bottom")
     bp_bar = join(pen, bp_row.values(), "bottom")
     bpc_bar = join(pen, bpc_row.values(), "bottom")
     tie(pen, bp_row["pr"].strips[1], bp_bar)
     tie(pen, bpc_row["p2"].strips[1], bpc_bar)
     vdd = (pick(bp_row["cas_w"], 1) + pick(bp_row["cmp_w"], 0) + pick(bp_row["pr"], 0) + pick(bp_row["cmp_e"], 0) +
-           pick(bp_row["cas_e"], 0) + pick(bp_row["rep"], 0) + pick(bpc_row["bal_w"], 1) +
-           pick(bpc_row["buf_w"], 0) + [bpc_row["p1_w"].strips[0]] + pick(bpc_row["p2"], 0) +
-           [bpc_row["p1_e"].strips[1]] + pick(bpc_row["buf_e"], 1) + pick(bpc_row["bal_e"], 1))
+           pick(bp_row["cas_e"], 0) + pick(bp_row["rep"], 0) + pick(bp_row["buf"], 0) + pick(bpc_row["bal_w"], 1) +
+           [bpc_row["p1_w"].strips[0]] + pick(bpc_row["p2"], 0) + [bpc_row["p1_e"].strips[1]] +
+           pick(bpc_row["bal_e"], 1))
     strap(pen, vdd, WELL_TOP - TAP + 0.1)
 
     # draw the enable PMOS, sources strapped down to the ring, each inverter half over its NMOS half
@@ -375,9 +376,11 @@ def build():
     ring_y = RING_TOP - TAP / 2
     via_stack(pen, RS_VSS_X - 0.2, ring_y - 0.2, RS_VSS_X + 0.2, ring_y + 0.2, "m1", "m3")
     pen.rect("m3", RS_VSS_X - 0.2, head_pad(pen, xrs[1], RS_VSS_X) - 0.2, RS_VSS_X + 0.2, ring_y + 0.2)
+    # The riser lands under the bp gate bar, so metal 2 carries bpc east to the bpc pad at XMkick's drain.
     band(pen, pick(core["n2_w"], 1) + pick(core["n2_e"], 1), level(ROW_3, 1), reach=[BPC_X])
-    bpc_pad = gate_pad(pen, bpc_bar, BPC_X, "bottom")
-    link(pen, BPC_X, centre(level(ROW_3, 1)), bpc_pad[1])
+    bpc_y = bpc_bar.top - 0.2
+    link(pen, BPC_X, centre(level(ROW_3, 1)), bpc_y)
+    pen.rect("m2", BPC_X - 0.2, bpc_y - 0.2, nmos["kick"][2][0] + 0.2, bpc_y + 0.2)
 
     # join the mirror drains to the cascode sources
     band(pen, [core["n1"].strips[1]] + pick(core_cascodes["n1c"], 0), level(ROW_3, 2))
@@ -396,7 +399,7 @@ def build():
     track(pen, "bc", BC_X, bcoff_drain[0])
 
     # wire ac: XMp1 drains, cascode gates, XRc, XMacoff
-    band(pen, [bpc_row["p1_w"].strips[1], bpc_row["p1_e"].strips[0]], level(ROW_P, 2))
+    band(pen, [bpc_row["p1_w"].strips[1], bpc_row["p1_e"].strips[0]], level(ROW_P, 2), reach=[CASCODE_GATE_X])
     gate_pad(pen, core_cascodes["invc"].gates["bottom"], CASCODE_GATE_X, "bottom")
     link(pen, CASCODE_GATE_X, centre(level(ROW_P, 2)), TRACK["ac"])
     link(pen, AC_X, head_pad(pen, xrc[1], AC_X), TRACK["ac"])
@@ -454,7 +457,7 @@ def build():
     band(pen, pick(bpc_row["bal_w"], 0)[1:] + pick(bpc_row["bal_e"], 0)[:-1] + [bal_stripe, balsw.strips[0]],
          dbal)
     dbuf = level(ROW_P, 1)
-    band(pen, pick(bpc_row["buf_w"], 1) + pick(bpc_row["buf_e"], 0) + [buf_stripe, bufsw.strips[0]], dbuf)
+    band(pen, pick(bp_row["buf"], 1)[:-1] + [buf_stripe, bufsw.strips[0]], dbuf)
 
     # wire IB_BUF and IB_BAL north, and XMbufoff's drain to IB_BUF
     for row in (bufsw, balsw):

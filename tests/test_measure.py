@@ -8,7 +8,7 @@ import skrf
 
 from arona.measure import (BOLTZMANN, T0, MeasurementError, amplitude_imbalance, band, band_worst, dbm,
                            differential_dbm, differential_gain, differential_two_port, input_p1db, mixed_mode, n_port,
-                           noise_figure, phase_error, phasor, rollett, two_port, worst, worst_balance)
+                           noise_figure, phase_error, phasor, rollett, settled_phasor, two_port, worst, worst_balance)
 from arona.spice import read_raw, run, vector
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -192,6 +192,46 @@ def test_phasor_rejects_short_transient():
     time, signal, frequency, *_ = tone_case(seed=3)
     with pytest.raises(MeasurementError, match="shorter than 20 periods"):
         phasor(time, signal, frequency, cycles=20)
+
+
+# settled tone
+
+def drifting_tone(drift_db_per_period, seed=5):
+    """A 1 GHz tone of 0.3 V peak at phase 0.7 whose magnitude moves by drift_db_per_period each period."""
+    frequency = 1e9
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0.0], np.cumsum(rng.uniform(0.2, 1.0, 12000) / frequency / 120)])
+    amplitude = 0.3 * 10 ** (drift_db_per_period * (time * frequency - 30) / 20)
+    return time, 0.9 + amplitude * np.cos(2 * np.pi * frequency * time + 0.7), frequency
+
+
+def test_settled_phasor_of_steady_tone():
+    time, signal, frequency = drifting_tone(0.0)
+    end = 30.37e-9
+    print(f"window end {end:g} s between samples, last sample {time[-1]:g} s")
+    value = settled_phasor(time, signal, frequency, 9, end, 0.01)
+    assert abs(value) == pytest.approx(0.3, abs=1e-3)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_settled_phasor_rejects_drift_either_way():
+    for drift in (0.002, -0.002):
+        time, signal, frequency = drifting_tone(drift)
+        with pytest.raises(MeasurementError, match="not settled"):
+            settled_phasor(time, signal, frequency, 9, 30e-9, 0.01)
+
+    # 0.0005 dB a period moves 0.0045 dB from one window of 9 periods to the next
+    time, signal, frequency = drifting_tone(0.0005)
+    value = settled_phasor(time, signal, frequency, 9, 30e-9, 0.01)
+    assert abs(value) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_settled_phasor_needs_both_windows():
+    time, signal, frequency = drifting_tone(0.0)
+    with pytest.raises(MeasurementError, match="ends before"):
+        settled_phasor(time, signal, frequency, 9, time[-1] + 1e-9, 0.01)
+    with pytest.raises(MeasurementError, match="shorter than 9 periods"):
+        settled_phasor(time, signal, frequency, 9, 12e-9, 0.01)
 
 
 # noise figure

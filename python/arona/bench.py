@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[2]
 VVP = ROOT / "build" / "arona_sar_cosim.vvp"
 CODE_BITS = 5
 RESET_CODE = 16
+SCHEMATICS = [ROOT / "spice" / f"arona_{block}.spice"
+              for block in ("bias", "dac", "core", "buffer", "balun", "replica", "comparator")]
 
 
 class Corner:
@@ -31,8 +33,14 @@ class Corner:
             if not path.is_file():
                 raise spice.SimulationError(f"{path}: missing")
 
-    def includes(self):
-        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+    def includes(self, schematic=False):
+        """The models, then the extracted netlist of the blocks or, with schematic, their hand-written subcircuits."""
+        if not schematic:
+            return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+        for path in SCHEMATICS:
+            if not path.is_file():
+                raise spice.SimulationError(f"{path}: missing")
+        return f'.include "{self.header}"\n' + "".join(f'.include "{path}"\n' for path in SCHEMATICS)
 
 
 def top_level(folder):

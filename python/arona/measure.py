@@ -161,6 +161,34 @@ def phasor(time, signal, frequency, cycles):
     return complex(coefficients[1], -coefficients[2])
 
 
+def settled_phasor(time, signal, frequency, cycles, end, tolerance_db):
+    """Complex amplitude of one tone over the `cycles` whole periods that end at `end`.
+
+    The window of as many periods just before is fitted too, and a magnitude that moved by
+    more than tolerance_db between the two windows raises MeasurementError: the circuit's
+    operating point has not settled under the tone.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.size != signal.size:
+        raise MeasurementError("time and signal differ in length")
+    span = cycles / frequency
+    if time.size < 2 or time[-1] < end - span * 1e-6:
+        raise MeasurementError(f"the transient ends before {end:.6g} s")
+    values = []
+    for stop in (end - span, end):
+        inside = (time >= stop - span * 1.01) & (time < stop)
+        window = np.append(time[inside], stop)
+        values.append(phasor(window, np.append(signal[inside], np.interp(stop, time, signal)), frequency, cycles))
+    previous, last = values
+    if previous == 0 or last == 0:
+        raise MeasurementError(f"no tone in the windows before {end:.6g} s")
+    change = float(db20(last / previous))
+    if abs(change) > tolerance_db:
+        raise MeasurementError(f"the tone moved {change:+.3f} dB between the two windows before {end:.6g} s, "
+                               f"more than {tolerance_db:g} dB: not settled")
+    return last
+
+
 def input_p1db(input_dbm, output_dbm):
     """Input 1 dB compression point, interpolated where the gain first falls 1 dB below
     its small-signal value (the gain at the lowest input power)."""
