@@ -16,12 +16,12 @@ SMALL_DBM = -40
 # and between -21 and -18 dBm on the extracted blocks, whose gain is about 1 dB lower
 SCHEMATIC_STEPS_DBM = [-24, -22, -20, -18]
 EXTRACTED_STEPS_DBM = [-22, -20, -18]
-READ_CYCLES = 9
+READ_CYCLES = 6
 # Settling before each pair of read windows, in periods. Under a large tone the DC blocks, the follower's
 # gate and sink bias and the core's bias filters move the operating point for about 100 ns after the tone
 # starts, and each 2 dB step moves it again by a part of that.
-SMALL_SETTLE = 27
-FIRST_SETTLE = 108
+SMALL_SETTLE = 18
+FIRST_SETTLE = 90
 STEP_SETTLE = 72
 SETTLED_DB = 0.01
 STEP = 20e-12
