@@ -161,8 +161,9 @@ Output modes
 ------------
 
 DIFF selects the output. While DIFF is low, the bias block feeds the output
-buffer (IB_BUF), and the balun is off: its input switch is open, its gate is
-parked at VDD, IB_BAL is off, and it loads OUT with 38 fF. While DIFF is high,
+buffer (IB_BUF, 50 uA mirrored from IREF), and the balun is off: its input
+switch is open, its gate is parked at VDD, IB_BAL is off, and it loads OUT
+with 38 fF. While DIFF is high,
 IB_BUF is off and the buffer draws no current, and IB_BAL (50 uA from the
 constant-gm core) biases the balun. The balun then draws about 9 mA, so the
 part takes 34.3 mW at tt against 31.5 mW with DIFF low.
@@ -487,7 +488,7 @@ Noise cancelling
 The table gives each device group's share of F - 1 at 0.9 GHz, from
 ``make noise-shares`` on the schematic netlists (device names do not survive
 extraction). M1, which would dominate a plain common-gate input, contributes
-at most 0.034 of F - 1, so its noise cancels at every corner. With DIFF
+at most 0.032 of F - 1, so its noise cancels at every corner. With DIFF
 high the balun adds its own share, and the buffer's small share goes.
 
 .. list-table::
@@ -501,58 +502,58 @@ high the balun adds its own share, and the buffer's small share goes.
      - ff_hot
    * - M1
      - 0.002
-     - 0.034
+     - 0.032
      - 0.007
      - 0.004
-     - 0.001
+     - 0.002
    * - M2n
      - 0.386
-     - 0.508
+     - 0.503
      - 0.269
      - 0.280
-     - 0.581
+     - 0.575
    * - M2p
      - 0.087
-     - 0.117
+     - 0.116
      - 0.060
      - 0.062
-     - 0.137
+     - 0.136
    * - M3
      - 0.058
-     - 0.073
+     - 0.072
      - 0.038
      - 0.048
-     - 0.100
+     - 0.099
    * - M1 sink and its bias
      - 0.283
-     - 0.289
+     - 0.290
      - 0.199
      - 0.243
-     - 0.362
+     - 0.363
    * - R1
      - 0.186
-     - 0.233
+     - 0.231
      - 0.142
      - 0.142
-     - 0.223
+     - 0.221
    * - balun, DIFF high
      - 0.044
-     - 0.069
+     - 0.068
      - 0.029
      - 0.031
-     - 0.091
+     - 0.090
    * - NF at 0.9 GHz (schematic), DIFF low
      - 3.15 dB
-     - 3.68 dB
+     - 3.67 dB
      - 2.44 dB
      - 2.62 dB
-     - 4.00 dB
+     - 4.01 dB
    * - NF at 0.9 GHz (schematic), DIFF high
      - 3.19 dB
-     - 3.74 dB
+     - 3.73 dB
      - 2.48 dB
      - 2.65 dB
-     - 4.06 dB
+     - 4.05 dB
 
 The noise of the clocked search and comparator is not included: ngspice has
 no periodic noise analysis, and the search stops its clock once CAL_DONE is
@@ -725,22 +726,22 @@ The table below is the output of ``make touchstone STUDY_JOBS=5`` on
      - NF at 0.2 / 0.9 / 1.6 GHz
    * - tt
      - 13
-     - 20.0 / 18.0 / 14.9 / -3.0 dB
+     - 20.0 / 18.0 / 15.0 / -3.0 dB
      - 1.19 GHz
      - -8.3 dB
      - 3.00 / 3.22 / 3.63 dB
    * - ss_hot
-     - 23
-     - 19.9 / 17.4 / 13.8 / -5.8 dB
+     - 22
+     - 20.8 / 18.1 / 14.4 / -4.1 dB
      - 1.00 GHz
-     - -7.5 dB
-     - 3.36 / 3.80 / 4.59 dB
+     - -8.1 dB
+     - 3.00 / 3.39 / 4.06 dB
    * - ss_cold
      - 8
-     - 21.9 / 19.1 / 15.5 / -2.9 dB
+     - 22.3 / 19.6 / 15.9 / -2.0 dB
      - 1.00 GHz
-     - -8.2 dB
-     - 2.85 / 3.06 / 3.44 dB
+     - -8.5 dB
+     - 2.83 / 3.03 / 3.38 dB
    * - ff_cold
      - 7
      - 18.6 / 17.2 / 14.9 / -2.7 dB
@@ -748,11 +749,11 @@ The table below is the output of ``make touchstone STUDY_JOBS=5`` on
      - -8.2 dB
      - 3.06 / 3.17 / 3.40 dB
    * - ff_hot
-     - 21
-     - 16.9 / 15.5 / 13.2 / -5.0 dB
+     - 20
+     - 16.7 / 15.3 / 13.0 / -5.2 dB
      - 1.41 GHz
-     - -7.9 dB
-     - 3.49 / 3.72 / 4.19 dB
+     - -8.0 dB
+     - 3.50 / 3.74 / 4.20 dB
 
 .. image:: model_corners.png
 

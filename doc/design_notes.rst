@@ -316,6 +316,62 @@ Sink out of saturation at ss_hot
    50 ohm. It is not fixed here: more headroom for the sink needs RFIN
    higher, and with it less room for M1 and M1c under R1.
 
+Input P1dB under -22 dBm at ss_cold on the schematic
+   The first compression bench read 8 periods of 900 MHz that began 6.7 ns
+   after the tone started. Under a large tone the DC blocks, the follower's
+   gate and sink bias and the core's bias filters move the operating point
+   for about 100 ns, so those periods showed a gain that had not yet
+   compressed. The bench also judged the extracted blocks, whose gain is
+   about 1 dB lower than the schematic's, while the specification names the
+   schematic transient. With the operating point settled, the schematic gave
+   -22.36 dBm at ss_cold with DIFF low (code 8), against at least -22 dBm,
+   where the old bench had printed -19.97 dBm on the extracted blocks
+   (``signoff sim signoff/arona.toml compression --corner ss_cold`` with the
+   new bench on the old circuit).
+
+   Each run of the bench is now one staircase of tone powers, -40 dBm and
+   then steps of 2 dB, with 20 ns of settling before the small-signal reading,
+   100 ns before the first large step and 80 ns before each later one. Every
+   reading fits two windows of 6 periods, and a run whose two windows differ
+   by more than 0.01 dB fails; 60 ns before each later step was too short for
+   the old circuit at ss_cold, whose reading moved 0.011 dB. Single tones settled for 300 ns at a 20 ps step
+   limit, read over 54 periods and interpolated between 1 dB steps, gave
+   -22.34 dBm on the same schematic at ss_cold, and the staircase reads
+   -22.36 dBm. A 40 ps step limit read P1dB 0.05 dB high, so the step limit
+   stays at 20 ps. Rows ``ip1db_dbm`` and ``diff_ip1db_dbm`` judge the
+   schematic, which runs on the code that the search reached on the extracted
+   blocks, and ``ip1db_extracted_dbm`` and ``diff_ip1db_extracted_dbm`` hold
+   the extracted blocks to the same limit.
+
+   Most of the compression was at the output. The follower's sink runs at
+   140 x IB_BUF, and IB_BUF, from the constant-gm core, fell to about 35 uA
+   at ss and -40 C, so the sink carried 5.5 mA against the 4.5 mA peak that
+   -3 dBm into 50 ohm asks for, with RFOUT at 0.32 V. Three attempts were
+   run as schematic staircases with the bench's decks by hand, before the
+   settling times were shortened to the ones above (P1dB on the schematic,
+   DIFF low):
+
+   1. Rb of 11 kohm instead of 9 kohm, to lift RFOUT and with it the sink's
+      headroom: -21.90 dBm at ss_cold and -21.24 dBm at ss_hot, too little
+      margin.
+   2. IB_BUF of 13 units from bpc (65 uA at tt): -21.50 dBm at ss_cold and
+      -21.12 dBm at ss_hot. It costs 4.1 mW at tt (an .op of the RF path),
+      the follower's gate-bias source XMpm leaves saturation at ss_hot and
+      ff_hot (0.37 V across it against a VDSAT of 0.42 V at ss_hot), and the
+      gain from VDD to RFOUT at ss_hot was -12.85 dB against -13.58 dB for
+      attempt 3 (``signoff sim signoff/arona.toml supply --schematic``).
+   3. IB_BUF from the bp mirror, which follows IREF instead of the
+      constant-gm core: -21.33 dBm at ss_cold and -21.36 dBm at ss_hot, with
+      the sink at 7.8 mA and RFOUT at 0.39 V at ss_cold, for 0.2 mW at tt.
+
+   Attempt 3 is kept. Its ten units moved to the east end of the bp row of
+   the bias layout, and bpc reaches its pad at XMkick on metal 2. It costs
+   start-up time: bp now slews ten more PMOS gates down from VDD with its
+   10 uA when EN rises, and the start-up at ss_hot went from 0.911 to
+   0.975 us on the extracted blocks (``startup``). At ff_hot the follower
+   runs at 6.9 mA instead of 9.3 mA, so S21 fell from 13.52 to 13.24 dB and
+   NF rose from 4.53 to 4.57 dB there (``sparams`` and ``noise`` at ff_hot).
+
 Balun
 ~~~~~
 
@@ -641,8 +697,8 @@ IB_BAL switch without overdrive
    on the DIFF complement, in its own n-well, because with its body on VDD
    it dropped 0.27 V at tt. An IB_BAL sink cascoded from the constant-gm
    core's NMOS gate left the balun's replica gate at 0.15 V at ss, -40 C;
-   IB_BAL is now a PMOS source from bpc, like IB_BUF, with the NMOS mirror
-   in the balun. IB_BUF's own series switch moves IB_BUF by -0.2% at tt and
+   IB_BAL is now a PMOS source from bpc, with the NMOS mirror in the
+   balun. IB_BUF's own series switch moves IB_BUF by -0.2% at tt and
    -0.5% at ss, -40 C.
 
 Comparator
@@ -913,11 +969,11 @@ Crossings
 ---------
 
 The RF benches and the whole bench were run once at the crossings of the
-specification's ranges with ``make crossings`` (``benches/crossings.toml``),
-with all seven analog blocks extracted and the kit's buffer cells from their
-netlists, after the five blocks were drawn, at the step limits of that time
-(1 ns for the calibration, 0.5 ns for the whole bench; see "CPU time of each
-bench"). Every row of both modes is met there.
+specification's ranges with ``make crossings STUDY_JOBS=3``
+(``benches/crossings.toml``, 1,415 s), with all seven analog blocks and the
+kit's buffer cells extracted, after IB_BUF moved to the bp mirror. The P1dB
+columns give the schematic, which the rows judge, and then the extracted
+blocks. Every row of both modes is met there.
 
 .. list-table::
    :header-rows: 1
@@ -926,42 +982,42 @@ bench"). Every row of both modes is met there.
      - S21 min
      - S11 max
      - NF max
-     - P1dB
+     - P1dB, schematic / extracted
      - VDD to RFOUT
      - VDD to OUT
      - Code
      - Rin
      - Whole gain
    * - ss, 1.62 V, -40 C, R low
-     - 15.63 dB
+     - 15.59 dB
      - -8.37 dB
      - 3.00 dB
-     - -18.80 dBm
-     - -14.51 dB
+     - -20.44 / -19.73 dBm
+     - -14.62 dB
      - -14.73 dB
      - 8
      - 50.5 ohm
-     - 17.37 dB
+     - 17.33 dB
    * - ss, 1.62 V, 85 C, R low
-     - 13.94 dB
-     - -7.96 dB
-     - 4.53 dB
-     - -18.54 dBm
-     - -13.25 dB
-     - -12.72 dB
+     - 13.64 dB
+     - -7.97 dB
+     - 4.56 dB
+     - -19.96 / -19.35 dBm
+     - -13.89 dB
+     - -12.80 dB
      - 23
      - 49.9 ohm
-     - 15.67 dB
+     - 15.34 dB
    * - ff, 1.98 V, -40 C, R high
-     - 15.83 dB
-     - -8.10 dB
-     - 2.88 dB
-     - -19.56 dBm
-     - -13.21 dB
+     - 16.16 dB
+     - -8.09 dB
+     - 2.86 dB
+     - -21.30 / -20.56 dBm
+     - -12.94 dB
      - -14.13 dB
      - 7
-     - 49.1 ohm
-     - 17.85 dB
+     - 49.2 ohm
+     - 18.25 dB
 
 With DIFF high:
 
@@ -974,7 +1030,7 @@ With DIFF high:
      - Phase error
      - S11 max
      - NF max
-     - P1dB
+     - P1dB, schematic / extracted
      - VDD to OUTP - OUTN
      - Rin
      - Whole gain
@@ -984,30 +1040,30 @@ With DIFF high:
      - 1.44 deg
      - -9.40 dB
      - 3.12 dB
-     - -18.86 dBm
-     - -12.87 dB
+     - -19.61 / -18.78 dBm
+     - -12.86 dB
      - 49.8 ohm
-     - 18.33 dB
+     - 18.31 dB
    * - ss, 1.62 V, 85 C, R low
      - 14.15 dB
      - 0.14 dB
      - 1.62 deg
      - -8.69 dB
      - 4.75 dB
-     - -18.25 dBm
-     - -11.44 dB
+     - -18.93 / -18.10 dBm
+     - -11.48 dB
      - 49.8 ohm
-     - 16.80 dB
+     - 16.79 dB
    * - ff, 1.98 V, -40 C, R high
      - 16.97 dB
      - 0.28 dB
      - 1.54 deg
      - -9.28 dB
      - 2.95 dB
-     - -19.73 dBm
-     - -18.08 dB
+     - -21.30 / -19.94 dBm
+     - -18.29 dB
      - 49.0 ohm
-     - 20.07 dB
+     - 20.05 dB
 
 The thinnest margin of the set is still the differential gain at ss, 85 C,
 R low, now 0.15 dB above 14 dB against 0.57 dB before the blocks were drawn.
@@ -1139,52 +1195,52 @@ the bias filters and the wires. The groups add up to F - 1 from inoise within
      - ff_hot
    * - M1
      - .002 .002 .004
-     - .032 .034 .042
+     - .031 .032 .040
      - .007 .007 .010
      - .004 .004 .003
-     - .002 .001 .001
+     - .002 .002 .001
    * - M2n
      - .355 .386 .463
-     - .450 .508 .644
+     - .447 .503 .638
      - .242 .269 .333
      - .264 .280 .322
-     - .543 .581 .680
+     - .538 .575 .673
    * - M2p
      - .078 .087 .105
-     - .101 .117 .149
+     - .101 .116 .148
      - .053 .060 .075
      - .057 .062 .072
-     - .123 .137 .161
+     - .122 .136 .160
    * - M3
      - .054 .058 .069
-     - .065 .073 .093
+     - .065 .072 .092
      - .034 .038 .047
      - .046 .048 .056
-     - .094 .100 .117
+     - .093 .099 .116
    * - sink
-     - .282 .283 .291
-     - .287 .289 .296
+     - .281 .283 .291
+     - .288 .290 .298
      - .197 .199 .206
      - .243 .243 .248
-     - .362 .362 .367
+     - .363 .363 .369
    * - R1
      - .185 .186 .190
-     - .231 .233 .239
+     - .230 .231 .237
      - .141 .142 .145
      - .142 .142 .145
-     - .223 .223 .229
+     - .221 .221 .227
    * - rest
      - .085 .063 .092
-     - .086 .083 .135
-     - .049 .041 .063
-     - .091 .050 .065
-     - .162 .110 .149
+     - .085 .081 .132
+     - .047 .039 .059
+     - .091 .051 .065
+     - .172 .121 .165
    * - NF
      - 3.10 3.15 3.45 dB
-     - 3.53 3.68 4.15 dB
-     - 2.36 2.44 2.74 dB
+     - 3.51 3.67 4.12 dB
+     - 2.36 2.44 2.73 dB
      - 2.66 2.62 2.81 dB
-     - 3.99 4.00 4.32 dB
+     - 4.00 4.01 4.33 dB
 
 With DIFF high:
 
@@ -1199,67 +1255,67 @@ With DIFF high:
      - ff_hot
    * - M1
      - .002 .002 .004
-     - .032 .034 .042
+     - .031 .032 .040
      - .007 .007 .010
      - .004 .004 .003
-     - .002 .001 .001
+     - .002 .002 .001
    * - M2n
      - .355 .386 .463
-     - .450 .508 .644
+     - .447 .503 .638
      - .242 .269 .333
      - .264 .280 .322
-     - .543 .581 .680
+     - .538 .575 .673
    * - M2p
      - .078 .087 .105
-     - .101 .117 .149
+     - .101 .116 .148
      - .053 .060 .075
      - .057 .062 .072
-     - .123 .137 .161
+     - .122 .136 .160
    * - M3
      - .054 .058 .069
-     - .065 .073 .093
+     - .065 .072 .092
      - .034 .038 .047
      - .046 .048 .056
-     - .094 .100 .117
+     - .093 .099 .116
    * - sink
-     - .282 .283 .291
-     - .287 .289 .296
+     - .281 .283 .291
+     - .288 .290 .298
      - .197 .199 .206
      - .243 .243 .248
-     - .362 .362 .367
+     - .363 .363 .369
    * - R1
      - .185 .186 .190
-     - .231 .233 .239
+     - .230 .231 .237
      - .141 .142 .145
      - .142 .142 .145
-     - .223 .223 .229
+     - .221 .221 .227
    * - balun
      - .029 .044 .083
-     - .040 .069 .146
+     - .040 .068 .145
      - .017 .029 .063
      - .024 .031 .051
-     - .069 .091 .151
+     - .068 .090 .150
    * - rest
      - .061 .036 .048
-     - .060 .047 .069
+     - .060 .046 .068
      - .037 .026 .036
-     - .067 .029 .034
-     - .108 .053 .066
+     - .068 .029 .034
+     - .107 .052 .066
    * - NF
      - 3.11 3.19 3.53 dB
-     - 3.56 3.74 4.28 dB
+     - 3.54 3.73 4.26 dB
      - 2.38 2.48 2.82 dB
      - 2.66 2.65 2.86 dB
-     - 4.02 4.06 4.43 dB
+     - 4.00 4.05 4.41 dB
 
 M1's channel noise, which would be the largest share of a plain common-gate
-input, stays at 0.001 to 0.042, so the cancellation holds at every corner.
+input, stays at 0.001 to 0.040, so the cancellation holds at every corner.
 It was 0.002 to 0.089 on the third landing's core; the faster Y lets the M3
 path lag the M2 path less at the top of the band. M2n is still the largest
 share, and it rises at 1.6 GHz as the input pole and the pole at Y take
 signal gain away before OUT while M2n's own noise reaches OUT directly. The
-balun adds 0.146 to F - 1 at ss_hot and 1.6 GHz, against the 0.15 that its
-input noise resistance budget allows there, and 0.151 at ff_hot; the rest
+balun adds 0.145 to F - 1 at ss_hot and 1.6 GHz, against the 0.15 that its
+input noise resistance budget allows there, and 0.150 at ff_hot; the rest
 falls in that mode because the buffer is off.
 
 CPU time of each bench
