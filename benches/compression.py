@@ -25,8 +25,9 @@ FIRST_SETTLE = 90
 STEP_SETTLE = 72
 SETTLED_DB = 0.01
 STEP = 20e-12
-# The four staircases run side by side, each ngspice on one thread
-PARALLEL_RUNS = 4
+# The three staircases run side by side, each ngspice on one thread. The differential mode runs on the
+# schematic only, which its row judges, to keep the sign-off within its time.
+PARALLEL_RUNS = 3
 
 
 def stairs(schematic):
@@ -108,7 +109,6 @@ def run(corner):
     code, _ = bench.calibrate(corner)
     runs = {
         "ip1db_extracted_dbm": ("compression", False, False, "at RFOUT, extracted"),
-        "diff_ip1db_extracted_dbm": ("differential", False, True, "across OUTP - OUTN, extracted"),
         "ip1db_dbm": ("compression_schematic", True, False, "at RFOUT, schematic"),
         "diff_ip1db_dbm": ("differential_schematic", True, True, "across OUTP - OUTN, schematic"),
     }

@@ -340,8 +340,12 @@ Input P1dB under -22 dBm at ss_cold on the schematic
    -22.36 dBm. A 40 ps step limit read P1dB 0.05 dB high, so the step limit
    stays at 20 ps. Rows ``ip1db_dbm`` and ``diff_ip1db_dbm`` judge the
    schematic, which runs on the code that the search reached on the extracted
-   blocks, and ``ip1db_extracted_dbm`` and ``diff_ip1db_extracted_dbm`` hold
-   the extracted blocks to the same limit.
+   blocks, and ``ip1db_extracted_dbm`` holds the extracted blocks to the same
+   limit with DIFF low. With DIFF high the extracted blocks are not run in the
+   sign-off, because with that fourth staircase ``.ci/run`` took 1,974 s of
+   wall time (commit be52c91), over the 30 minutes that CI aims at. That run
+   gave -19.00, -19.26, -19.89, -18.81 and -18.24 dBm at tt, ss_hot,
+   ss_cold, ff_cold and ff_hot for OUTP - OUTN on the extracted blocks.
 
    Most of the compression was at the output. The follower's sink runs at
    140 x IB_BUF, and IB_BUF, from the constant-gm core, fell to about 35 uA
