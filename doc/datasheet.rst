@@ -166,7 +166,7 @@ switch is open, its gate is parked at VDD, IB_BAL is off, and it loads OUT
 with 38 fF. While DIFF is high,
 IB_BUF is off and the buffer draws no current, and IB_BAL (50 uA from the
 constant-gm core) biases the balun. The balun then draws about 9 mA, so the
-part takes 34.3 mW at tt against 31.5 mW with DIFF low.
+part takes 34.3 mW at tt against 31.7 mW with DIFF low.
 
 A mode change needs no calibration and keeps the code and CAL_DONE. The
 balun's 0.4 pF on OUT hardly reaches the input: Rin at 200 MHz is 49.6 ohm
@@ -185,14 +185,22 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/arona.toml``, run by
-``.ci/run`` through ``make test`` from a clean clone of commit d7b9c28 on
-2026-12-24, at the five locked corners. All seven analog blocks (core,
+``.ci/run`` through ``make test`` from a clean clone of commit 39d28ce on
+2026-12-25, at the five locked corners. All seven analog blocks (core,
 output buffer, balun, bias block, DAC, replica and comparator) and the kit's
 buffer cells between the search and the analog blocks are simulated from
 their layouts as Magic extracts them (capacitance only); the wires between
 the blocks are estimated capacitors until the top is drawn. Each figure is
 taken after the search has run on transistors at that corner. The model row
 compares the Verilog-A model with the same path.
+
+Input P1dB is taken as the specification names it, from a transient of the
+blocks' hand-written netlists, on the code that the search reached on the
+extracted blocks; in the single-ended mode the extracted blocks' figure is
+given too. The tone at 900 MHz steps from -40 dBm through -24, -22, -20 and
+-18 dBm (on the extracted blocks from -22 dBm) in one transient, and each
+power is held for 80 to 100 ns, so that the DC blocks and the bias filters
+have settled before the gain is read.
 
 Single-ended mode, DIFF low, RFOUT into 50 ohm:
 
@@ -208,81 +216,88 @@ Single-ended mode, DIFF low, RFOUT into 50 ohm:
      - ff_hot
    * - S21, 0.1 to 1.6 GHz, min (dB)
      - 11 or more
-     - 15.42
-     - 14.94
-     - 16.21
+     - 15.43
+     - 14.98
+     - 16.51
      - 15.19
-     - 13.52
+     - 13.24
    * - S11, 0.1 to 1.6 GHz, max (dB)
      - -7 or less
      - -8.34
      - -8.14
-     - -8.53
+     - -8.52
      - -8.14
      - -7.98
    * - NF, 0.2 to 1.6 GHz, max (dB)
      - 5.0 or less
      - 3.68
-     - 4.47
-     - 2.96
+     - 4.46
+     - 2.95
      - 2.94
-     - 4.53
-   * - input P1dB at 900 MHz (dBm)
+     - 4.57
+   * - input P1dB at 900 MHz, schematic (dBm)
      - -22 or more
-     - -18.79
-     - -19.91
-     - -19.97
-     - -18.18
-     - -18.48
+     - -20.54
+     - -21.36
+     - -21.33
+     - -19.77
+     - -19.80
+   * - input P1dB at 900 MHz, extracted blocks (dBm)
+     - -22 or more
+     - -19.75
+     - -20.31
+     - -20.33
+     - -19.31
+     - -19.28
    * - gain from VDD to RFOUT, 10 to 200 MHz, max (dB)
      - -10 or less
-     - -14.63
-     - -12.64
-     - -13.71
-     - -13.35
-     - -12.60
+     - -14.66
+     - -12.77
+     - -13.41
+     - -13.37
+     - -12.98
    * - Rollett K, 10 MHz to 10 GHz, min
      - 1 or more
      - 20.5
-     - 25.0
-     - 21.3
+     - 24.9
+     - 21.2
      - 18.2
-     - 21.8
+     - 21.9
    * - Rollett abs(Delta), 10 MHz to 10 GHz, max
      - 1 or less
      - 0.49
      - 0.48
-     - 0.49
+     - 0.51
      - 0.52
-     - 0.50
+     - 0.47
    * - Rin at 200 MHz after trim, whole circuit (ohm)
      - 42.5 to 57.5
      - 49.6
      - 49.4
      - 48.8
-     - 50.1
+     - 50.2
      - 51.0
    * - whole-circuit gain at 900 MHz (dB)
      - 11 or more
-     - 17.39
-     - 17.31
-     - 18.51
-     - 16.73
-     - 15.07
+     - 17.41
+     - 17.37
+     - 18.91
+     - 16.71
+     - 14.77
    * - supply power after calibration (mW)
      - 42 or less
-     - 31.51
+     - 31.72
      -
      -
      -
      -
    * - bias start-up from EN (us)
      - 1.0 or less
-     - 0.33
-     - 0.91
-     - 0.85
-     - 0.28
-     - 0.28
+     - 0.30
+     - 0.97
+     - 0.92
+     - 0.30
+     - 0.30
    * - model against transistors, S21 at 900 MHz (dB)
      - 1.0 or less
      - 0.12
@@ -292,7 +307,7 @@ Single-ended mode, DIFF low, RFOUT into 50 ohm:
      - 0.09
 
 Rin after trim over 20 fixed-seed mismatch samples at tt (``trim`` bench)
-lies between 46.0 and 53.5 ohm, mean 49.95 ohm, on codes 11 to 16, against
+lies between 46.0 and 53.4 ohm, mean 49.96 ohm, on codes 11 to 16, against
 42.5 to 57.5 ohm. The
 start-up row covers the first start from a VDD ramp and a restart after EN
 has been low for 1 us. The search logic passes its self-checking testbench and
@@ -351,20 +366,20 @@ raises it again.
      - 3.09
      - 3.02
      - 4.68
-   * - input P1dB at 900 MHz (dBm)
+   * - input P1dB at 900 MHz, schematic (dBm)
      - -22 or more
-     - -18.81
-     - -19.45
-     - -20.07
-     - -18.47
-     - -18.08
+     - -19.92
+     - -20.35
+     - -21.27
+     - -19.67
+     - -19.08
    * - gain from VDD to OUTP - OUTN, 10 to 200 MHz, max (dB)
      - -10 or less
-     - -15.60
-     - -11.63
-     - -13.05
-     - -16.10
-     - -13.28
+     - -15.68
+     - -11.76
+     - -13.09
+     - -16.12
+     - -13.31
    * - Rollett K of the mixed-mode two-port, min
      - 1 or more
      - 67.7
@@ -382,17 +397,17 @@ raises it again.
    * - Rin at 200 MHz after trim, DIFF high from power-up (ohm)
      - 42.5 to 57.5
      - 49.5
-     - 49.0
+     - 48.9
      - 47.9
      - 50.1
      - 50.6
    * - whole-circuit gain to OUTP - OUTN at 900 MHz (dB)
      - 14 or more
-     - 18.97
-     - 19.01
-     - 19.93
+     - 18.95
+     - 19.00
+     - 19.94
      - 18.31
-     - 16.54
+     - 16.53
    * - code bits moved while DIFF fell and rose
      - 0
      - 0
@@ -409,7 +424,7 @@ raises it again.
      - 0
    * - supply power after calibration, DIFF high (mW)
      - 42 or less
-     - 34.27
+     - 34.28
      -
      -
      -
@@ -417,7 +432,7 @@ raises it again.
 
 Two stretch goals are missed in each mode: S11 of -10 dB or less (worst
 -7.98 dB single-ended and -8.71 dB differential, at
-ff_hot) and NF of 4.5 dB or less (worst 4.53 dB and
+ff_hot) and NF of 4.5 dB or less (worst 4.57 dB and
 4.68 dB at ff_hot, at 1.6 GHz). The input capacitance of the
 inverter, with its Miller multiplication, limits S11 at the top of the band,
 and the design notes give the three attempts on the core's margin.
@@ -431,8 +446,8 @@ and the design notes give the three attempts on the core's margin.
 .. image:: supply.png
 
 The supply plot shows the single-ended output. The ``supply`` bench also
-prints the gain from VDD to the core's OUT node: at most -11.29 dB at ss_hot,
--14.99, -12.84, -15.28 and -13.58 dB at tt, ss_cold, ff_cold and ff_hot.
+prints the gain from VDD to the core's OUT node: at most -11.40 dB at ss_hot,
+-14.99, -12.88, -15.27 and -13.61 dB at tt, ss_cold, ff_cold and ff_hot.
 
 Calibration codes and the match before calibration
 ---------------------------------------------------
@@ -463,14 +478,14 @@ at code 5 to 1.3% at code 26.
      - 49.4 ohm
    * - ss_cold
      - 8
-     - -8.10 dB
-     - -8.53 dB
+     - -8.09 dB
+     - -8.52 dB
      - 48.8 ohm
    * - ff_cold
      - 7
      - -7.83 dB
      - -8.14 dB
-     - 50.1 ohm
+     - 50.2 ohm
    * - ff_hot
      - 20
      - -8.03 dB
@@ -611,34 +626,34 @@ there shows as a model error.
      - 19.89
      - 1887
      - 20.2
-     - 1042
+     - 1050
      - 1.54
-     - 11.9
+     - 11.8
      - 0.340
-     - 11.52
+     - 11.53
    * - ss_hot
      - 19.90
      - 2022
      - 20.9
-     - 991
+     - 1013
      - 1.22
-     - 14.2
-     - 0.426
+     - 13.9
+     - 0.425
      - 9.57
    * - ss_cold
-     - 20.27
-     - 1957
-     - 24.4
-     - 1271
-     - 1.21
-     - 12.6
-     - 0.293
-     - 8.97
+     - 20.28
+     - 1956
+     - 24.5
+     - 1506
+     - 1.20
+     - 10.7
+     - 0.292
+     - 8.99
    * - ff_cold
      - 19.79
      - 1830
      - 16.2
-     - 1052
+     - 1046
      - 2.09
      - 9.6
      - 0.265
@@ -647,11 +662,11 @@ there shows as a model error.
      - 19.30
      - 1842
      - 14.6
-     - 764
-     - 2.04
-     - 11.1
-     - 0.411
-     - 13.92
+     - 654
+     - 2.06
+     - 12.9
+     - 0.414
+     - 13.90
 
 cout came out at 0 fF at every corner, because the follower's output looks
 slightly inductive over the band. The model's errors against the transistors
@@ -666,30 +681,30 @@ are given in model minus transistors:
      - S11 error at 0.2 / 0.9 / 1.6 GHz
      - NF error at 0.2 / 0.9 / 1.6 GHz
    * - tt
-     - 17.87 dB
+     - 17.89 dB
      - 0.12 dB
      - -0.89 / -0.40 / 0.01 dB
      - -0.09 / -0.01 / -0.06 dB
    * - ss_hot
-     - 17.93 dB
+     - 17.97 dB
      - 0.13 dB
      - -1.19 / -0.46 / 0.05 dB
-     - -0.10 / -0.02 / -0.09 dB
+     - -0.10 / -0.03 / -0.09 dB
    * - ss_cold
-     - 19.17 dB
+     - 19.46 dB
      - 0.13 dB
-     - -1.19 / -0.51 / 0.03 dB
+     - -1.19 / -0.53 / 0.01 dB
      - -0.08 / -0.01 / -0.07 dB
    * - ff_cold
-     - 17.11 dB
+     - 17.10 dB
      - 0.09 dB
      - -0.60 / -0.29 / -0.01 dB
      - -0.12 / -0.01 / -0.04 dB
    * - ff_hot
-     - 15.48 dB
+     - 15.21 dB
      - 0.09 dB
-     - -0.58 / -0.27 / 0.01 dB
-     - -0.12 / -0.01 / -0.05 dB
+     - -0.57 / -0.26 / 0.02 dB
+     - -0.12 / 0.00 / -0.06 dB
 
 The S11 errors are largest at 200 MHz, where S11 is near -22 dB and a
 fraction of an ohm moves it by a decibel. The fit does not hold the balun,

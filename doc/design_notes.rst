@@ -974,8 +974,12 @@ Crossings
 
 The RF benches and the whole bench were run once at the crossings of the
 specification's ranges with ``make crossings STUDY_JOBS=3``
-(``benches/crossings.toml``, 1,415 s), with all seven analog blocks and the
-kit's buffer cells extracted, after IB_BUF moved to the bp mirror. The P1dB
+(``benches/crossings.toml``, 1,415 s) on commit 8119ca2, with all seven
+analog blocks and the kit's buffer cells extracted, after IB_BUF moved to
+the bp mirror. That commit's compression bench settled 30 ns before the
+small-signal reading and 120 ns before the first large step, against 20 and
+100 ns now, and read windows of 9 periods instead of 6, which moved P1dB by
+at most 0.01 dB at ss_cold. The P1dB
 columns give the schematic, which the rows judge, and then the extracted
 blocks. Every row of both modes is met there.
 
@@ -1326,63 +1330,64 @@ CPU time of each bench
 ----------------------
 
 The table gives the time of one run of each bench at tt inside the sign-off
-of ``.ci/run`` on a clean clone of commit d7b9c28, read from the times of the
+of ``.ci/run`` on a clean clone of commit 39d28ce, read from the times of the
 run's own files (its first file when it started, its last output when it
-ended). Each run is one ngspice thread, and signoff keeps about six runs going
-on the 8 cores, so these are wall times under that load, longer than the same
-run alone. The command benches include their own calibration run (84 s for
-the compression bench at tt). Every bench now simulates all seven analog
-blocks and the kit's buffer cells extracted. The first clean-clone run with
-the blocks drawn (commit 4b571cd) still used the old step limits and took
-1,826 s; its times stand in the third column.
+ended). Each run is one ngspice thread, except the compression bench, which
+runs its three staircases side by side after its calibration, and signoff
+keeps about six runs going on the 8 cores, so these are wall times under that
+load, longer than the same run alone. The command benches include their own
+calibration run (145 s for the compression bench at tt). Every bench
+simulates all seven analog blocks and the kit's buffer cells extracted, and
+the compression bench also the blocks' schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or configuration
-     - Time at tt
+     - Commit 39d28ce
+     - Commit d7b9c28
      - Commit 4b571cd
-     - Fourth landing
      - Runs in a full sign-off
    * - whole
+     - 194 s
      - 139 s
      - 263 s
-     - 224 s
      - 5 corners, and 1 more for the planted differential power fault
    * - sparams
+     - 133 s
      - 96 s
      - 144 s
-     - 125 s
      - 5 corners
    * - noise
+     - 137 s
      - 93 s
      - 134 s
-     - 125 s
      - 5 corners
    * - supply
+     - 143 s
      - 80 s
      - 139 s
-     - 118 s
      - 5 corners
    * - compression
+     - 579 s: calibration, then 434 s for the extracted staircase beside
+       282 and 290 s for the two schematic ones
      - 405 s
      - 479 s
-     - 472 s
      - 5 corners
    * - startup
+     - 30 s
      - 28 s
      - 35 s
-     - 22 s
      - 5 corners, and 5 more for the planted bias fault
    * - trim
+     - 90 to 126 s a sample, 108 s on average
      - 79 to 105 s a sample, 88 s on average
      - 157 s a sample on average
-     - 182 to 189 s a sample
      - 20 samples at tt
    * - model
+     - 101 s
      - 113 s
      - 176 s
-     - 89 s
      - 5 corners, and 5 more for the planted wire-load fault
    * - logic
      - 1 s
@@ -1390,19 +1395,28 @@ the blocks drawn (commit 4b571cd) still used the old step limits and took
      - 1 s
      - once, and once more for the planted logic fault
    * - ``signoff/arona_core.toml``
+     - 5 checks in 43 to 56 s each
      - 5 checks in 40 to 48 s each
      - 38 to 45 s each
-     - 33 to 42 s each
      - once, beside the main configuration
    * - each of the other six drawn blocks
+     - 2 to 17 s a check
      - 4 to 17 s a check
      - 4 to 15 s a check
-     - under 10 s (buffer)
      - once, beside the main configuration
 
-``.ci/run`` took 1,240 s of wall time from the clean clone with an empty HOME
-(spec 905 s, faults 322 s), against 1,607 s on the fourth landing and 1,826 s
-at commit 4b571cd. Three changes took the time down:
+``.ci/run`` took 1,561 s of wall time from the clean clone with an empty HOME
+(spec 1,211 s, faults 338 s), against 1,240 s at commit d7b9c28. The
+difference is the compression bench: at ss_cold it took 928 s of CPU
+(``/usr/bin/time``, two corners run at once) against 581 s for the old bench
+run alone, and its three side-by-side runs slow every other run of the
+sign-off. With
+a fourth staircase, the extracted blocks with DIFF high, the clean-clone run
+of commit be52c91 took 1,974 s (spec 1,555 s), so that staircase was left out
+(see "Input P1dB under -22 dBm at ss_cold on the schematic").
+
+Commit d7b9c28 had brought the run down from 1,826 s at commit 4b571cd with
+three changes:
 
 - The calibration deck, the whole bench and the trim bench run at a 2 ns step
   limit instead of 1, 0.5 and 0.5 ns. The step is set by the local
@@ -1418,10 +1432,8 @@ at commit 4b571cd. Three changes took the time down:
   and 139 s at 1 ns with the breakpoints; with all seven blocks drawn it
   took 102 s at 2 ns with them (three samples). The whole bench at tt, all
   blocks drawn, took 277, 228 and 197 s of CPU at 0.5, 1 and 2 ns.
-- The compression bench sweeps 7 single-ended input powers (-40 dBm, then
-  -24 to -13 dBm) instead of 12. Its 1 dB point lies between -21 and
-  -18 dBm at every corner and crossing, so the points that remain are the
-  ones that it interpolates, and P1dB did not move.
+- The compression bench of that time swept 7 single-ended input powers
+  instead of 12; the staircases above have replaced it.
 - The drawn blocks' own configurations run beside the main one in
   ``make test``, each into its own log that is printed when it ends.
 

@@ -111,7 +111,7 @@ def compression_plot(spec):
     bottom.set_ylabel("gain (dB)")
     bottom.grid(True, linewidth=0.3)
     bottom.legend(loc="lower left", fontsize=8)
-    fig.suptitle(f"ARONA compression at {TONE / 1e6:g} MHz, schematic (solid) and extracted (dashed)")
+    fig.suptitle(f"ARONA at {TONE / 1e6:g} MHz, schematic solid, extracted dashed")
     fig.tight_layout()
     return fig
 

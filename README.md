@@ -22,25 +22,26 @@ At enable, a 5-bit successive-approximation search sets the current DAC that bia
 
 ## Results
 
-The tables are the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone of commit d7b9c28 on 2026-12-24 (1,240 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all eight configurations. All seven analog blocks (core, output buffer, balun, bias block, DAC, replica and comparator) are simulated from their extracted layouts (Magic, capacitance only), and so are the kit's buffer cells between the search and the analog blocks; the sign-off's table reads "met" for every row, with no "on the schematic", because every cell that a bench lists is simulated from its extracted layout, so the Netlist column and the sign-off agree. The wires between the blocks are still estimated capacitors (`arona_wires` in `spice/arona_top.spice`), because the blocks are not yet assembled into one top cell. Every figure is taken after the calibration has run on transistors at that corner; the differential figures are a second analysis with DIFF high on the same code.
+The tables are the verdict of `signoff run signoff/arona.toml` as `.ci/run` made it through `make test` from a clean clone of commit 39d28ce on 2026-12-25 (1,561 s of wall time on 8 cores), at the five locked corners. The run ends in `SIGNOFF PASS` for all eight configurations. All seven analog blocks (core, output buffer, balun, bias block, DAC, replica and comparator) are simulated from their extracted layouts (Magic, capacitance only), and so are the kit's buffer cells between the search and the analog blocks. Input P1dB is the exception: the specification names the schematic transient, so the `compression` bench judges the blocks' hand-written netlists, on the code that the search reached on the extracted blocks, and a row of the project's own holds the extracted blocks to the same limit in the single-ended mode. The sign-off's table reads "met" for every row, because every bench lists the drawn blocks; the Netlist column below says which netlist each figure comes from. The wires between the blocks are still estimated capacitors (`arona_wires` in `spice/arona_top.spice`), because the blocks are not yet assembled into one top cell. Every figure is taken after the calibration has run on transistors at that corner; the differential figures are a second analysis with DIFF high on the same code.
 
 Single-ended mode (DIFF low), the specification's rows:
 
 | Row | Limit | Worst value | Worst corner | Netlist |
 |---|---|---|---|---|
-| S21, 0.1 to 1.6 GHz | at least 11 dB | 13.52 dB | ff_hot | extracted |
+| S21, 0.1 to 1.6 GHz | at least 11 dB | 13.24 dB | ff_hot | extracted |
 | S11, 0.1 to 1.6 GHz | at most -7 dB | -7.98 dB | ff_hot | extracted |
-| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.53 dB | ff_hot | extracted |
-| input P1dB at 900 MHz | at least -22 dBm | -19.98 dBm | ss_cold | extracted |
-| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.60 dB | ff_hot | extracted |
+| NF, 0.2 to 1.6 GHz, 290 K source | at most 5.0 dB | 4.57 dB | ff_hot | extracted |
+| input P1dB at 900 MHz | at least -22 dBm | -21.36 dBm | ss_hot | schematic |
+| input P1dB at 900 MHz, extracted blocks | at least -22 dBm | -20.33 dBm | ss_cold | extracted |
+| gain from VDD to RFOUT, 10 to 200 MHz | at most -10 dB | -12.77 dB | ss_hot | extracted |
 | Rollett K, 10 MHz to 10 GHz | at least 1 | 18.2 | ff_cold | extracted |
 | Rollett abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.52 | ff_cold | extracted |
 | Rin at 200 MHz after trim, whole circuit | 42.5 to 57.5 ohm | 48.8 ohm | ss_cold | extracted |
-| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 46.0 to 53.5 ohm, mean 49.95 ohm | tt | extracted |
+| Rin at 200 MHz after trim, 20 mismatch samples | 42.5 to 57.5 ohm | 46.0 to 53.4 ohm, mean 49.96 ohm | tt | extracted |
 | gain at 900 MHz, whole circuit, typical | at least 11 dB | 17.4 dB | tt | extracted |
-| gain at 900 MHz, whole circuit | at least 11 dB | 15.1 dB | ff_hot | extracted |
-| power after calibration | at most 42 mW | 31.5 mW | tt | extracted |
-| bias start-up from EN, first start and restart | at most 1 us | 0.91 us | ss_hot | extracted |
+| gain at 900 MHz, whole circuit | at least 11 dB | 14.8 dB | ff_hot | extracted |
+| power after calibration | at most 42 mW | 31.7 mW | tt | extracted |
+| bias start-up from EN, first start and restart | at most 1 us | 0.97 us | ss_hot | extracted |
 | search bench, failed checks | 0 | 0 | RTL | Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | Icarus |
 | model against transistors, S21 at 900 MHz | at most 1 dB | 0.13 dB | ss_hot | model against extracted |
@@ -48,7 +49,7 @@ Single-ended mode (DIFF low), the specification's rows:
 | routed search, setup slack with 5% derate | at least 0 ns | 47.6 ns | slow and fast | OpenROAD |
 | routed search, hold slack with 5% derate | at least 0 ns | 0.19 ns | slow and fast | OpenROAD |
 | stretch: S11 | at most -10 dB | -7.98 dB (missed) | ff_hot | extracted |
-| stretch: NF | at most 4.5 dB | 4.53 dB (missed) | ff_hot | extracted |
+| stretch: NF | at most 4.5 dB | 4.57 dB (missed) | ff_hot | extracted |
 
 Differential mode (DIFF high, OUTP and OUTN each into 0.3 pF of MIM), the project's own rows:
 
@@ -59,8 +60,8 @@ Differential mode (DIFF high, OUTP and OUTN each into 0.3 pF of MIM), the projec
 | phase error from 180 degrees, 0.1 to 1.6 GHz | at most 5 degrees | 1.43 degrees | ff_hot | extracted |
 | S11, 0.1 to 1.6 GHz | at most -7 dB | -8.71 dB | ff_hot | extracted |
 | NF on OUTP - OUTN, 0.2 to 1.6 GHz | at most 5.0 dB | 4.68 dB | ff_hot | extracted |
-| input P1dB at 900 MHz | at least -22 dBm | -20.07 dBm | ss_cold | extracted |
-| gain from VDD to OUTP - OUTN, 10 to 200 MHz | at most -10 dB | -11.63 dB | ss_hot | extracted |
+| input P1dB at 900 MHz | at least -22 dBm | -21.27 dBm | ss_cold | schematic |
+| gain from VDD to OUTP - OUTN, 10 to 200 MHz | at most -10 dB | -11.76 dB | ss_hot | extracted |
 | Rollett K of the mixed-mode two-port, 10 MHz to 10 GHz | at least 1 | 64.1 | ff_cold | extracted |
 | Rollett abs(Delta) of the mixed-mode two-port | at most 1 | 0.61 | ss_hot | extracted |
 | Rin at 200 MHz after trim, DIFF high from power-up | 42.5 to 57.5 ohm | 47.9 ohm | ss_cold | extracted |
@@ -94,7 +95,7 @@ The user guide, with the results at every corner, the mode change, the model's p
 
 ![Power-up calibration at tt](doc/calibration_tt.png)
 
-The plots are made by `doc/plots.py` from the sign-off run's output (`make plots`, every block extracted); it also writes the compression and supply plots of the datasheet. The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
+The plots are made by `doc/plots.py` from the sign-off run's output (`make plots`, every block extracted); it also writes the compression plot of the datasheet, which shows the schematic and the extracted blocks, and its supply plot. The layouts below are rendered from the GDS by `layout/png.py` (`make layout-png`).
 
 ![Core layout](doc/core_layout.png)
 
