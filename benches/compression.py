@@ -75,10 +75,9 @@ quit
 
 
 def differential_deck(corner, code, schematic):
-    netlist = "schematic" if schematic else "extracted"
-    title = f"ARONA compression at 900 MHz, {netlist} blocks\n"
-    text = bench.with_diff_high(deck(corner, code, schematic), corner, code,
-                                (title, title.replace(" blocks\n", " blocks, DIFF high\n")))
+    text = deck(corner, code, schematic)
+    title = text.split("\n", 1)[0]
+    text = bench.with_diff_high(text, corner, code, (title + "\n", title + ", DIFF high\n"))
     return text.replace(" v(p2)\n", " v(outp) v(outn)\n")
 
 

@@ -376,11 +376,7 @@ def build():
     ring_y = RING_TOP - TAP / 2
     via_stack(pen, RS_VSS_X - 0.2, ring_y - 0.2, RS_VSS_X + 0.2, ring_y + 0.2, "m1", "m3")
     pen.rect("m3", RS_VSS_X - 0.2, head_pad(pen, xrs[1], RS_VSS_X) - 0.2, RS_VSS_X + 0.2, ring_y + 0.2)
-    # The riser lands under the bp gate bar, so metal 2 carries bpc east to the bpc pad at XMkick's drain.
     band(pen, pick(core["n2_w"], 1) + pick(core["n2_e"], 1), level(ROW_3, 1), reach=[BPC_X])
-    bpc_y = bpc_bar.top - 0.2
-    link(pen, BPC_X, centre(level(ROW_3, 1)), bpc_y)
-    pen.rect("m2", BPC_X - 0.2, bpc_y - 0.2, nmos["kick"][2][0] + 0.2, bpc_y + 0.2)
 
     # join the mirror drains to the cascode sources
     band(pen, [core["n1"].strips[1]] + pick(core_cascodes["n1c"], 0), level(ROW_3, 2))
@@ -428,9 +424,15 @@ def build():
     pen.rect("m3", pull_gate[0] - 0.2, ring_y - 0.2, pull_gate[0] + 0.2, pull_gate[1] + 0.2)
 
     # wire bpc from XMkick and XMbpcoff
+    pads = []
     for drain in (nmos["kick"][2], pmos["bpcoff"][2]):
-        pad = gate_pad(pen, bpc_bar, drain[0], "bottom")
-        link(pen, drain[0], drain[1], pad[1])
+        pads.append(gate_pad(pen, bpc_bar, drain[0], "bottom"))
+        link(pen, drain[0], drain[1], pads[-1][1])
+
+    # The constant-gm riser lands under the bp gate bar, so metal 2 carries bpc east to XMkick's pad.
+    kick_pad = pads[0]
+    link(pen, BPC_X, centre(level(ROW_3, 1)), kick_pad[1])
+    pen.rect("m2", BPC_X - 0.2, kick_pad[1] - 0.2, kick_pad[0] + 0.2, kick_pad[1] + 0.2)
 
     # wire DIFF and diffb: port, inverter, XMbalsw gate
     port(pen, DIFF_X, TRACK["DIFF"], SOUTH)
