@@ -334,10 +334,10 @@ Input P1dB under -22 dBm at ss_cold on the schematic
    100 ns before the first large step and 80 ns before each later one. Every
    reading fits two windows of 6 periods, and a run whose two windows differ
    by more than 0.01 dB fails; 60 ns before each later step was too short for
-   the old circuit at ss_cold, whose reading moved 0.011 dB. Single tones settled for 300 ns at a 20 ps step
-   limit, read over 54 periods and interpolated between 1 dB steps, gave
-   -22.34 dBm on the same schematic at ss_cold, and the staircase reads
-   -22.36 dBm. A 40 ps step limit read P1dB 0.05 dB high, so the step limit
+   the old circuit at ss_cold, whose reading moved 0.011 dB. Single tones
+   settled for 300 ns at a 20 ps step limit, read over 54 periods and
+   interpolated between 1 dB steps, gave -22.34 dBm on the same schematic at
+   ss_cold, and the staircase reads -22.36 dBm. A 40 ps step limit read P1dB 0.05 dB high, so the step limit
    stays at 20 ps. Rows ``ip1db_dbm`` and ``diff_ip1db_dbm`` judge the
    schematic, which runs on the code that the search reached on the extracted
    blocks, and ``ip1db_extracted_dbm`` holds the extracted blocks to the same
@@ -348,9 +348,12 @@ Input P1dB under -22 dBm at ss_cold on the schematic
    ss_cold, ff_cold and ff_hot for OUTP - OUTN on the extracted blocks.
 
    Most of the compression was at the output. The follower's sink runs at
-   140 x IB_BUF, and IB_BUF, from the constant-gm core, fell to about 35 uA
-   at ss and -40 C, so the sink carried 5.5 mA against the 4.5 mA peak that
-   -3 dBm into 50 ohm asks for, with RFOUT at 0.32 V. Three attempts were
+   140 x IB_BUF, and IB_BUF, from the constant-gm core, fell by a quarter
+   from tt to ss and -40 C, so the sink carried 5.5 mA (7.4 mA at tt) against
+   the 4.5 mA peak that
+   -3 dBm into 50 ohm asks for, with RFOUT at 0.32 V. This and the other
+   currents and levels below come from .op runs of the RF path on the
+   schematic at the calibrated code of each corner. Three attempts were
    run as schematic staircases with the bench's decks by hand, before the
    settling times were shortened to the ones above (P1dB on the schematic,
    DIFF low):

@@ -140,8 +140,8 @@ XMm3c_3 IB_M3 ac nm3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 
 
 * IB_BUF source, from the PMOS reference
 * The follower's sink runs at 140 x IB_BUF and must stay above the 4.5 mA peak that
-* -3 dBm into 50 ohm asks for. The constant-gm current falls to 70% at ss and -40 C,
-* so IB_BUF follows IREF instead.
+* -3 dBm into 50 ohm asks for. The constant-gm current falls by about a quarter at
+* ss and -40 C, so IB_BUF follows IREF instead.
 XMbuf_0 dbuf bp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 50 uA
 XMbuf_1 dbuf bp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMbuf_2 dbuf bp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
