@@ -118,8 +118,12 @@ bits. In each bit the comparator auto-zeroes on the replica and REXT, AZ falls,
 a 10 uA test current steps both, and the comparator decides. CAL_DONE rises 38
 cycles after EN (3.8 us at 10 MHz), the code is held, and the search stops its
 own clock. To calibrate again, pull EN low for at least 1 us and raise it;
-the search restarts from code 16. DIFF has no part in the calibration, so you
-may hold it high or low from power-up.
+the search restarts from code 16. The code is trimmed for the die's
+temperature at the moment EN rises, and Rin is not tracked afterwards. With
+the code held, a change of temperature across the operating range moves Rin
+at 200 MHz outside 42.5 to 57.5 ohm, so raise EN again once the die's
+temperature has moved far from the temperature of the last calibration. DIFF
+has no part in the calibration, so you may hold it high or low from power-up.
 
 While EN is low the IP is off in both output modes: every bias is down, the
 search is held in reset, and the balun's gate is parked at VDD. The supply
@@ -861,6 +865,8 @@ Limitations
 
 - OUTP and OUTN sit about 1.2 V apart in DC, so the following mixer must be
   AC-coupled.
+- The input match is trimmed at the temperature where EN rose and does not
+  track it afterwards: recalibrate after a large change of die temperature.
 - The Verilog-A model describes the single-ended path only.
 - The substrate is an ideal VSS in every bench, so noise that the digital
   logic injects into the substrate is not modelled.
