@@ -77,8 +77,8 @@ quit
 def differential_deck(corner, code, schematic):
     text = deck(corner, code, schematic)
     title = text.split("\n", 1)[0]
-    text = bench.with_diff_high(text, corner, code, (title + "\n", title + ", DIFF high\n"))
-    return text.replace(" v(p2)\n", " v(outp) v(outn)\n")
+    return bench.with_diff_high(text, corner, code, (title + "\n", title + ", DIFF high\n"),
+                                (" v(p2)\n", " v(outp) v(outn)\n"))
 
 
 def output_powers(folder, schematic, differential):
