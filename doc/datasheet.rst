@@ -129,7 +129,8 @@ While EN is low the IP is off in both output modes: every bias is down, the
 search is held in reset, and the balun's gate is parked at VDD. The supply
 current from VDD with EN held low from power-up is given below, with the
 10 uA reference fed from its own source and the 10 MHz clock running
-(``make standby``, every analog block and kit cell extracted).
+(``make standby`` on commit 8119ca2, every analog block and kit cell
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -202,9 +203,10 @@ Input P1dB is taken as the specification names it, from a transient of the
 blocks' hand-written netlists, on the code that the search reached on the
 extracted blocks; in the single-ended mode the extracted blocks' figure is
 given too. The tone at 900 MHz steps from -40 dBm through -24, -22, -20 and
--18 dBm (on the extracted blocks from -22 dBm) in one transient, and each
-power is held for 80 to 100 ns, so that the DC blocks and the bias filters
-have settled before the gain is read.
+-18 dBm (on the extracted blocks from -22 dBm) in one transient. The
+small-signal reading follows 20 ns of settling, and each large step 80 to
+100 ns, so that the DC blocks and the bias filters have settled before the
+gain is read.
 
 Single-ended mode, DIFF low, RFOUT into 50 ohm:
 
@@ -505,8 +507,8 @@ Noise cancelling
 ----------------
 
 The table gives each device group's share of F - 1 at 0.9 GHz, from
-``make noise-shares`` on the schematic netlists (device names do not survive
-extraction). M1, which would dominate a plain common-gate input, contributes
+``make noise-shares`` on commit 8119ca2, on the schematic netlists (device
+names do not survive extraction). M1, which would dominate a plain common-gate input, contributes
 at most 0.032 of F - 1, so its noise cancels at every corner. With DIFF
 high the balun adds its own share, and the buffer's small share goes.
 
@@ -732,7 +734,7 @@ that it extrapolates one pole, so trust it up to about 2 GHz. It is linear and
 has no S12, so it says nothing about compression or stability.
 
 The table below is the output of ``make touchstone STUDY_JOBS=5`` on
-2026-12-24, in the bench's ports, with DIFF low.
+commit 8119ca2, in the bench's ports, with DIFF low.
 
 .. list-table::
    :header-rows: 1
@@ -852,7 +854,8 @@ Crossings and mismatch
 ----------------------
 
 Every RF bench and the whole bench were run once at the crossings of the
-supply, temperature and resistor ranges (``make crossings``), with all seven
+supply, temperature and resistor ranges (``make crossings`` on commit
+8119ca2), with all seven
 analog blocks extracted. Every row of both modes is met there. The thinnest
 margin is the differential gain at ss, 1.62 V, 85 C and low R, 14.15 dB
 against 14 dB. The trim was run over 20 mismatch samples at ss_hot, ff_hot

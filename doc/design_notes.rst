@@ -1094,7 +1094,11 @@ The trim bench's 20 fixed-seed samples ran once at ss_hot, ff_hot and
 ff_cold with ``make mismatch``, with all seven analog blocks extracted, the
 kit's buffer cells from their netlists, the DAC's LSB of 1.23 uA on a
 14.8 uA base and the replica's test ratio of 1.03, with the trim bench at a
-1 ns step limit and 0.5 ns breakpoints through its tone window.
+1 ns step limit and 0.5 ns breakpoints through its tone window. It has not
+been run again since IB_BUF moved to the bp mirror; with that change the
+trim bench's 20 samples at tt moved from 46.0 to 53.5 ohm, mean 49.95 ohm, to
+46.0 to 53.4 ohm, mean 49.96 ohm (the sign-offs of commits d7b9c28 and
+39d28ce).
 
 .. list-table::
    :header-rows: 1
@@ -1145,7 +1149,8 @@ Standby
 With EN held low from power-up the bias block holds every mirror off, the
 search sits in reset, and the balun's gate is parked at VDD by XMpark
 (DIFF low) or XMpark2 (EN low), so XM sits at VSG = 0 in both modes.
-``make standby`` (``benches/standby.sp``) runs the whole circuit with EN low,
+``make standby`` (``benches/standby.sp``), run on commit 8119ca2, runs the
+whole circuit with EN low,
 the bench clock running, and the 10 uA reference fed from its own source so
 that the current from VDD is the IP's own; it reads the mean supply current
 over ten clock periods with DIFF high from power-up, then after DIFF falls.
@@ -1186,8 +1191,8 @@ extracted layouts add about 1 uA of junction leakage.
 Noise shares
 ------------
 
-``make noise-shares`` runs ``benches/noise_shares.py`` on the schematic at
-every locked corner, because device names do not survive extraction. Each
+``make noise-shares``, run on commit 8119ca2, runs ``benches/noise_shares.py``
+on the schematic at every locked corner, because device names do not survive extraction. Each
 entry is a group's share of F - 1 at 0.2, 0.9 and 1.6 GHz, referred to the
 290 K source, first at RFOUT with DIFF low, then on OUTP - OUTN with DIFF
 high. The sink groups Ms with its resistors and its bias devices, the balun
